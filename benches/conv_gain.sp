@@ -1,0 +1,55 @@
+Conversion gain of the whole mixer, HL, RF 2.4 GHz at -30 dBm, LO 2.42 GHz at 0 dBm
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/mixer.spice
+.include balun.inc
+.param vdd=1.8 prf=-30 alo=0.447
+.param arf='sqrt(2*50*1e-3*10**(prf/10))'
+
+* SUPPLY AND PINS
+VDD vdd 0 {vdd}
+VLIN lin_drive 0 {vdd}
+RLIN lin_drive lin_en 1k
+VHOLD hold_drive 0 0
+RHOLD hold_drive lo_hold 1k
+
+* RF PORT
+VRF rf_open 0 dc 0 sin(0 {2*arf} 2.4e9)
+RRF rf_open port 50
+XBAL port rfp rfn balun
+
+* LO PORTS
+VLOP lop_open 0 dc 0 sin(0 {alo} 2.42e9)
+VLON lon_open 0 dc 0 sin(0 {-alo} 2.42e9)
+RLOP lop_open lop 50
+RLON lon_open lon 50
+
+* IF LOAD
+CLP ifp 0 2p
+CLN ifn 0 2p
+CBP ifp ifp_ac 10n
+CBN ifn ifn_ac 10n
+RLP ifp_ac 0 1k
+RLN ifn_ac 0 1k
+
+XDUT rfp rfn lop lon ifp ifn lin_en lo_hold vdd 0 mixer
+
+.save v(rf_open) v(ifp_ac) v(ifn_ac) v(xdut.xquad.ga1) v(xdut.xifamp.tail)
+.control
+tran 2p 200n 100n 2p
+linearize v(rf_open) v(ifp_ac) v(ifn_ac) v(xdut.xquad.ga1) v(xdut.xifamp.tail)
+let out = v(ifp_ac) - v(ifn_ac)
+let re = 2*mean(out*cos(2*pi*20e6*time))
+let im = 2*mean(out*sin(2*pi*20e6*time))
+let if_amp = sqrt(re^2 + im^2)
+
+* available RF amplitude is half the open-circuit amplitude
+let rf_re = 2*mean(v(rf_open)*cos(2*pi*2.4e9*time))
+let rf_im = 2*mean(v(rf_open)*sin(2*pi*2.4e9*time))
+let rf_avail = sqrt(rf_re^2 + rf_im^2)/2
+let cg_db = db(if_amp/rf_avail)
+let gate_peak_v = vecmax(v(xdut.xquad.ga1))
+let tail_v = mean(v(xdut.xifamp.tail))
+print cg_db gate_peak_v tail_v
+.endc
+.end

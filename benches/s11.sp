@@ -1,0 +1,58 @@
+S11 of the mixer input with the quad held by LO_HOLD, and of the bench balun alone
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/mixer.spice
+.include balun.inc
+.param vdd=1.8
+
+* SUPPLY AND PINS
+VDD vdd 0 {vdd}
+VLIN lin_drive 0 {vdd}
+RLIN lin_drive lin_en 1k
+VHOLD hold_drive 0 {vdd}
+RHOLD hold_drive lo_hold 1k
+
+* RF PORT
+VRF rf_open 0 dc 0 ac 1
+RRF rf_open port 50
+XBAL port rfp rfn balun
+
+* LO PORTS, IDLE
+RLOP 0 lop 50
+RLON 0 lon 50
+
+* IF LOAD
+CLP ifp 0 2p
+CLN ifn 0 2p
+CBP ifp ifp_ac 10n
+CBN ifn ifn_ac 10n
+RLP ifp_ac 0 1k
+RLN ifn_ac 0 1k
+
+XDUT rfp rfn lop lon ifp ifn lin_en lo_hold vdd 0 mixer
+
+* BALUN ALONE INTO 100 OHM
+VREF ref_open 0 dc 0 ac 1
+RREF ref_open ref_port 50
+XBALREF ref_port ref_p ref_n balun
+RREFL ref_p ref_n 100
+RREFG ref_n 0 1meg
+
+.control
+op
+let sw1_vov = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vth]
+let sw2_vov = @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[vth]
+let sw3_vov = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[vth]
+let sw4_vov = @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[vth]
+let main_ma = v(rfp)/60.3*1000
+print sw1_vov sw2_vov sw3_vov sw4_vov main_ma
+
+ac lin 171 0.8e9 2.5e9
+let s11_db = db(2*v(port) - 1)
+let s11_max_db = vecmax(s11_db)
+let balun_s11_max_db = vecmax(db(2*v(ref_port) - 1))
+let balun_gain_db = db(abs(v(ref_p) - v(ref_n))/0.5)
+meas ac balun_gain_2g4_db find balun_gain_db at=2.4e9
+print s11_max_db balun_s11_max_db
+.endc
+.end

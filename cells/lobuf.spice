@@ -1,0 +1,53 @@
+* Junction geometry: one finger of width W has ad = as = 0.29*W and pd = ps = 2*(W + 0.29).
+* With nf fingers of total width W, ad = as = 0.29*W and pd = ps = W + 0.58*(nf/2 + 1).
+
+* ONE LO CHAIN
+* GATE and FB are the two ends of the self-bias loop and are tied together in lobuf.
+* They are separate ports only so that the stability testbench can open the loop.
+.subckt lobuf_chain LO GATE FB MID OUT VDD VSS
+
+* input coupling and self-bias
+XCC FB LO sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, about 10x the stage-1 gate, LO side on the bottom plate
+XRF S1 FB VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30 kohm, input corner near 100 MHz, loop phase margin above 80 deg
+XN1 S1 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full swing into the slicer at ss_cold
+XP1 S1 GATE VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=6.2 ps=6.2 $ P/N of 2.5 puts the trip near mid-rail
+
+* slicer
+* The slicer keeps the P/N ratio of stage 1, so it trips at the mean of the stage-1 output and
+* the self-bias loop sets its duty.
+XN2 MID S1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.2 ps=4.2 $ trip matches stage 1
+XP2 MID S1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.17 as=2.17 pd=8.7 ps=8.7 $ trip matches stage 1
+
+* taper
+XN3 S3 MID VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=2.03 pd=8.2 ps=8.2 $ fanout about 2.7, P/N of 3 evens the edges
+XP3 S3 MID VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=4 ad=6.09 as=6.09 pd=22.7 ps=22.7 $ fanout about 2.7, P/N of 3 evens the edges
+
+* output driver
+XN4 OUT S3 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=6 ad=4.06 as=4.06 pd=16.3 ps=16.3 $ 87 fF load, rise under 50 ps at ss_cold
+XP4 OUT S3 VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=10 ad=13.05 as=13.05 pd=48.5 ps=48.5 $ 87 fF load, rise under 50 ps at ss_cold
+
+* wire-load estimates
+CW_LO LO VSS 5f $ bottom plate and input route
+CW_FB FB VSS 2f
+CW_S1 S1 VSS 2f
+CW_S3 S3 VSS 3f
+.ends lobuf_chain
+
+* ANTIPHASE HOLD
+.subckt lobuf_hold A B VDD VSS
+XNAB B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1/7 of the slicer
+XPAB B A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, about 1/7 of the slicer
+XNBA A B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, about 1/7 of the slicer
+XPBA A B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, about 1/7 of the slicer
+.ends lobuf_hold
+
+* LO BUFFER
+.subckt lobuf LOP LON LOA LOB VDD VSS
+XA LOP GA GA MIDA LOA VDD VSS lobuf_chain
+XB LON GB GB MIDB LOB VDD VSS lobuf_chain
+XH MIDA MIDB VDD VSS lobuf_hold
+
+* wire-load estimates
+CW_MIDA MIDA VSS 5f $ includes the route to the other chain
+CW_MIDB MIDB VSS 5f $ includes the route to the other chain
+.ends lobuf
