@@ -1,6 +1,6 @@
 * Bench balun, 1:1.41, k = 0.95, Q = 20 at 2.4 GHz on both windings
 .subckt balun PORT RFP RFN
-.param lp=5n
+.param lp=16n
 LP PORT P0 'lp'
 RP P0 0 '6.2831853*2.4e9*lp/20'
 LS RFP S0 '2*lp'
