@@ -1,6 +1,12 @@
 Conversion gain of the whole mixer, HL, RF 2.4 GHz at -30 dBm, LO 2.42 GHz at 0 dBm
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/lt.spice
+.include ../cells/gm.spice
+.include ../cells/quad.spice
+.include ../cells/ifamp.spice
+.include ../cells/lobuf.spice
+.include ../cells/bias.spice
+.include ../cells/startup.spice
 .include ../cells/mixer.spice
 .include balun.inc
 .param vdd=1.8 prf=-30 alo=0.447

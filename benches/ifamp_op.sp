@@ -1,6 +1,5 @@
 IF amplifier operating point, gain and distortion into the IF load
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ifamp.spice
 .param vdd=1.8
 .param amp=0.05
@@ -54,6 +53,7 @@ print ifamp_ma ifamp_cm_v ifamp_headroom_mv ifamp_tail_v ifamp_vcm_v
 ac dec 40 1k 1g
 let gain_db = db((v(ifp) - v(ifn))/(v(xp) - v(xn)))
 meas ac ifamp_gain_db find gain_db at=20meg
+meas ac ifamp_gain_1m_db find gain_db at=1meg
 meas ac gain_max max gain_db from=100k to=100meg
 let gain_corner = gain_max - 3
 meas ac ifamp_hp_hz when gain_db=gain_corner rise=1

@@ -1,6 +1,5 @@
 LO buffer with the quad gate load, 0 dBm LO at 2.42 GHz
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/lobuf.spice
 .param vdd=1.8
 .param flo=2.42G

@@ -1,6 +1,12 @@
 Supply power of the whole mixer in each mode with the LO running
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/lt.spice
+.include ../cells/gm.spice
+.include ../cells/quad.spice
+.include ../cells/ifamp.spice
+.include ../cells/lobuf.spice
+.include ../cells/bias.spice
+.include ../cells/startup.spice
 .include ../cells/mixer.spice
 .include balun.inc
 .param vdd=1.8 alo=0.447

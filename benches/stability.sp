@@ -1,6 +1,5 @@
 Loop gains of the beta multiplier and the LO self-bias
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 * BETA MULTIPLIER LOOP

@@ -1,6 +1,5 @@
 Start-up of the beta multiplier and the self-biased LO input stage
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 * BETA MULTIPLIER COPIES
