@@ -1,6 +1,12 @@
 S11 of the mixer input with the quad held by LO_HOLD, and of the bench balun alone
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/lt.spice
+.include ../cells/gm.spice
+.include ../cells/quad.spice
+.include ../cells/ifamp.spice
+.include ../cells/lobuf.spice
+.include ../cells/bias.spice
+.include ../cells/startup.spice
 .include ../cells/mixer.spice
 .include balun.inc
 .param vdd=1.8
@@ -45,7 +51,13 @@ let sw2_vov = @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm
 let sw3_vov = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[vth]
 let sw4_vov = @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[vth]
 let main_ma = v(rfp)/60.3*1000
-print sw1_vov sw2_vov sw3_vov sw4_vov main_ma
+
+* main current over eight times its gate replica's, which is the width ratio
+let replica_ma = @m.xdut.xbias.xmngm.msky130_fd_pr__nfet_01v8[id]*1000
+let main_ratio = main_ma/(8*replica_ma)
+let main_vds = v(xdut.dp) - v(rfp)
+let replica_vds = v(xdut.vgm) - v(xdut.xbias.vgm_source)
+print sw1_vov sw2_vov sw3_vov sw4_vov main_ma replica_ma main_ratio main_vds replica_vds
 
 ac lin 171 0.8e9 2.5e9
 let s11_db = db(2*v(port) - 1)
