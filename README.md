@@ -87,4 +87,4 @@ CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff si
 | s11 | 1.3 s |
 | stability | 1.3 s |
 
-`signoff run` runs the corners side by side, so a whole CI run takes about the time of one two_tone run.
+`signoff run` runs the corners side by side, so a whole CI run takes about the time of one two_tone run: 744 s for the specification rows and about 14 min in all on the 8-core machine.
