@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. "Exists" says whether the covering run is in the project now.
+The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. "Exists" says whether the covering run is in the project now. Every figure in the last column is from the schematic, made by the bench it names at the three corners in CI.
 
 .. list-table::
    :header-rows: 1

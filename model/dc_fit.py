@@ -96,9 +96,6 @@ def main():
     closed_nulls = nulls(sweep[:, 7], sweep[:, 0], sweep[:, 9])
 
     # FIGURES
-    show("master_ua", master_ua)
-    show("main_ua", main_ua)
-    show("aux_ua", aux_ua)
     show("aux_ratio", aux_ua / master_ua)
     show("load_ohm", load_ohm)
     show("main_g1_ms", k1 * 1e3)
