@@ -40,10 +40,10 @@ RLN ifn_ac 0 1k
 
 XDUT rfp rfn lop lon ifp ifn lin_en lo_hold vdd 0 mixer
 
-.save v(rf_open) v(ifp_ac) v(ifn_ac) v(xdut.xquad.ga1) v(xdut.xifamp.tail)
+.save v(rf_open) v(ifp_ac) v(ifn_ac) v(xdut.xquad.ga1) v(xdut.xquad.ga2) v(xdut.xquad.gb1) v(xdut.xquad.gb2) v(xdut.xifamp.tail)
 .control
 tran 2p 200n 100n 2p
-linearize v(rf_open) v(ifp_ac) v(ifn_ac) v(xdut.xquad.ga1) v(xdut.xifamp.tail)
+linearize v(rf_open) v(ifp_ac) v(ifn_ac) v(xdut.xquad.ga1) v(xdut.xquad.ga2) v(xdut.xquad.gb1) v(xdut.xquad.gb2) v(xdut.xifamp.tail)
 let out = v(ifp_ac) - v(ifn_ac)
 let re = 2*mean(out*cos(2*pi*20e6*time))
 let im = 2*mean(out*sin(2*pi*20e6*time))
@@ -57,5 +57,17 @@ let cg_db = db(if_amp/rf_avail)
 let gate_peak_v = vecmax(v(xdut.xquad.ga1))
 let tail_v = mean(v(xdut.xifamp.tail))
 print cg_db gate_peak_v tail_v
+
+* LO AMPLITUDE AT EACH QUAD GATE
+let w = 2*pi*2.42e9*time
+let swing = vector(4)
+let swing[0] = 2*sqrt(mean(v(xdut.xquad.ga1)*cos(w))^2 + mean(v(xdut.xquad.ga1)*sin(w))^2)
+let swing[1] = 2*sqrt(mean(v(xdut.xquad.ga2)*cos(w))^2 + mean(v(xdut.xquad.ga2)*sin(w))^2)
+let swing[2] = 2*sqrt(mean(v(xdut.xquad.gb1)*cos(w))^2 + mean(v(xdut.xquad.gb1)*sin(w))^2)
+let swing[3] = 2*sqrt(mean(v(xdut.xquad.gb2)*cos(w))^2 + mean(v(xdut.xquad.gb2)*sin(w))^2)
+let gate_swing_min_v = vecmin(swing)
+let gate_swing_max_v = vecmax(swing)
+let gate_imbalance_pct = 100*(gate_swing_max_v - gate_swing_min_v)/mean(swing)
+print gate_swing_min_v gate_swing_max_v gate_imbalance_pct
 .endc
 .end

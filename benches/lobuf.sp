@@ -17,18 +17,18 @@ rlon lon_src lon 50
 xdut lop lon loa lob vdd 0 lobuf
 
 * QUAD GATE LOADS
-cca1 loa ga1 75f
-cga1 ga1 0 60f
+cca1 loa ga1 250f
+cga1 ga1 0 35f
 rga1 ga1 gq 40k
-cca2 loa ga2 75f
-cga2 ga2 0 60f
+cca2 loa ga2 250f
+cga2 ga2 0 35f
 rga2 ga2 gq 40k
 cwa loa 0 20f
-ccb1 lob gb1 75f
-cgb1 gb1 0 60f
+ccb1 lob gb1 250f
+cgb1 gb1 0 35f
 rgb1 gb1 gq 40k
-ccb2 lob gb2 75f
-cgb2 gb2 0 60f
+ccb2 lob gb2 250f
+cgb2 gb2 0 35f
 rgb2 gb2 gq 40k
 cwb lob 0 20f
 

@@ -46,17 +46,23 @@ RREFG ref_n 0 1meg
 
 .control
 op
-let sw1_vov = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vth]
-let sw2_vov = @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[vth]
-let sw3_vov = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[vth]
-let sw4_vov = @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[vth]
-let main_ma = v(rfp)/60.3*1000
+* Switch overdrive against the quad gate replica's threshold, read outside quad because an
+* extracted quad has renumbered devices. Each switch's source is its lower terminal.
+let vth_ref = @m.xdut.xbias.xmngq.msky130_fd_pr__nfet_01v8[vth]
+let sw1_vov = v(xdut.xquad.ga1) - min(v(xdut.xquad.sp), v(xdut.xp)) - vth_ref
+let sw2_vov = v(xdut.xquad.gb1) - min(v(xdut.xquad.sp), v(xdut.xn)) - vth_ref
+let sw3_vov = v(xdut.xquad.gb2) - min(v(xdut.xquad.sn), v(xdut.xp)) - vth_ref
+let sw4_vov = v(xdut.xquad.ga2) - min(v(xdut.xquad.sn), v(xdut.xn)) - vth_ref
 
-* main current over eight times its gate replica's, which is the width ratio
-let replica_ma = @m.xdut.xbias.xmngm.msky130_fd_pr__nfet_01v8[id]*1000
-let main_ratio = main_ma/(8*replica_ma)
+* main current over eleven times its gate replica's
+* The replica is one main finger (1/8 of the width), and its lower Vds takes about 27% off its current.
+* Currents are read at the inductor and the bias mirror, outside gm, because an extracted gm has renumbered devices.
+* The inductor half carries the main device and the other side's replica, which its own mirror feeds.
+let replica_ma = abs(@m.xdut.xbias.xmpgm1.msky130_fd_pr__pfet_01v8[id])*1000
+let main_ma = abs(i(l.xdut.xlt.l1))*1000 - abs(@m.xdut.xbias.xmpgm2.msky130_fd_pr__pfet_01v8[id])*1000
+let main_ratio = main_ma/(11*replica_ma)
 let main_vds = v(xdut.dp) - v(rfp)
-let replica_vds = v(xdut.vgm) - v(xdut.xbias.vgm_source)
+let replica_vds = v(xdut.igm1) - v(rfn)
 print sw1_vov sw2_vov sw3_vov sw4_vov main_ma replica_ma main_ratio main_vds replica_vds
 
 ac lin 171 0.8e9 2.5e9

@@ -26,25 +26,25 @@ rlo_srlo lo_srlo 0 50
 clo_swr lo_srmid 0 5f
 
 * QUAD GATE LOADS
-clo_sca1 lo_sa lo_sga1 75f
-clo_sga1 lo_sga1 0 60f
+clo_sca1 lo_sa lo_sga1 250f
+clo_sga1 lo_sga1 0 35f
 rlo_sga1 lo_sga1 lo_sgq 40k
-clo_sca2 lo_sa lo_sga2 75f
-clo_sga2 lo_sga2 0 60f
+clo_sca2 lo_sa lo_sga2 250f
+clo_sga2 lo_sga2 0 35f
 rlo_sga2 lo_sga2 lo_sgq 40k
 clo_swoa lo_sa 0 20f
-clo_scb1 lo_sb lo_sgb1 75f
-clo_sgb1 lo_sgb1 0 60f
+clo_scb1 lo_sb lo_sgb1 250f
+clo_sgb1 lo_sgb1 0 35f
 rlo_sgb1 lo_sgb1 lo_sgq 40k
-clo_scb2 lo_sb lo_sgb2 75f
-clo_sgb2 lo_sgb2 0 60f
+clo_scb2 lo_sb lo_sgb2 250f
+clo_sgb2 lo_sgb2 0 35f
 rlo_sgb2 lo_sgb2 lo_sgq 40k
 clo_swob lo_sb 0 20f
-clo_scr1 lo_sr lo_sgr1 75f
-clo_sgr1 lo_sgr1 0 60f
+clo_scr1 lo_sr lo_sgr1 250f
+clo_sgr1 lo_sgr1 0 35f
 rlo_sgr1 lo_sgr1 lo_sgq 40k
-clo_scr2 lo_sr lo_sgr2 75f
-clo_sgr2 lo_sgr2 0 60f
+clo_scr2 lo_sr lo_sgr2 250f
+clo_sgr2 lo_sgr2 0 35f
 rlo_sgr2 lo_sgr2 lo_sgq 40k
 clo_swor lo_sr 0 20f
 

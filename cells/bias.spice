@@ -1,4 +1,4 @@
-.subckt bias LIN_EN LO_HOLD VGM VGA VGQA VGQB VQCH IBIF PB NB VDD VSS
+.subckt bias LIN_EN LO_HOLD IGM1 IGM2 VGA VGQA VGQB VQCH IBIF PB NB VDD VSS
 * Junction areas: one finger of width W has ad = as = 0.29*W and pd = ps = 2*(W + 0.29),
 * nf fingers of total width W have ad = as = 0.29*W and pd = ps = W + 0.58*(nf/2 + 1).
 
@@ -14,14 +14,10 @@ CWPB PB VSS 10f $ wire-load estimate
 CWNB NB VSS 10f $ wire-load estimate
 CWREF NREF VSS 5f $ wire-load estimate
 
-* MAIN GATE REPLICA
-* Retune these four with the main pair: replica size, 31 units (125 uA) and the 480 ohm
-* source resistor, which is the inductor's DC resistance scaled by the width ratio of 8.
-XMPGM VGM PB VDD VDD sky130_fd_pr__pfet_01v8 w=124 l=0.5 nf=31 ad=35.96 as=35.96 pd=133.57 ps=133.57 $ 31 units
-XMNGM VGM VGM VGM_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/8 of a main device
-XRGM VGM_SOURCE VSS VSS sky130_fd_pr__res_high_po w=5.73 l=7.2 $ 480 ohm
-XCGM VGM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF decoupling
-CWGM VGM_SOURCE VSS 5f $ wire-load estimate
+* MAIN GATE REPLICA CURRENTS
+* The replicas themselves sit in gm, on the input nodes.
+XMPGM1 IGM1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=27 ad=31.32 as=31.32 pd=116.4 ps=116.4 $ 27 units, 108 uA for 1.2 mA a main device
+XMPGM2 IGM2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=27 ad=31.32 as=31.32 pd=116.4 ps=116.4 $ 27 units
 
 * AUX GATE REPLICA
 * Retune these with the aux pair: replica size and its one-unit (24 uA) sink.
@@ -33,14 +29,15 @@ XCGA VDD VGA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF decoupling to VDD
 CWGA AUX_SINK VSS 5f $ wire-load estimate
 
 * QUAD CHANNEL LEVEL
-* A divider of six equal segments sets VQCH near VDD/6 by ratio alone, so it holds over
-* resistor corners and temperature. The replica's 4 uA lifts it by about 15 mV.
+* Five equal upper segments over a shorter lower leg set VQCH near VDD/13.5 by ratio alone, so
+* it holds over resistor corners and temperature. The replica's 4 uA lifts it by 15 to 20 mV.
+* The level is low so that the gate swing fits under VDD + 0.1 V at ss_cold.
 XRQCH1 VDD DIVIDER1 VSS sky130_fd_pr__res_high_po w=1.41 l=20 $ upper leg, five segments
 XRQCH2 DIVIDER1 DIVIDER2 VSS sky130_fd_pr__res_high_po w=1.41 l=20 $ equal segment
 XRQCH3 DIVIDER2 DIVIDER3 VSS sky130_fd_pr__res_high_po w=1.41 l=20 $ equal segment
 XRQCH4 DIVIDER3 DIVIDER4 VSS sky130_fd_pr__res_high_po w=1.41 l=20 $ equal segment
 XRQCH5 DIVIDER4 VQCH VSS sky130_fd_pr__res_high_po w=1.41 l=20 $ equal segment
-XRQCH6 VQCH VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20 $ lower leg, about 4 kohm at VQCH
+XRQCH6 VQCH VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ lower leg, VQCH near 0.15 V
 XCQCH VQCH VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF decoupling
 
 * QUAD GATE REPLICA
@@ -64,5 +61,5 @@ CWGQA VGQA VSS 10f $ wire-load estimate
 CWGQB VGQB VSS 10f $ wire-load estimate
 
 * IF AMPLIFIER CURRENT
-XMPIF IBIF PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=22.03 ps=22.03 $ five units, 20 uA
+XMPIF IBIF PB VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=7 ad=8.12 as=8.12 pd=30.61 ps=30.61 $ seven units, 28 uA, more pair current for IIP3
 .ends bias

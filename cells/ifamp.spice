@@ -14,31 +14,32 @@ XRBP VCM GATEP VSS sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kohm, far above th
 XRBN VCM GATEN VSS sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kohm, far above the gate admittance at 20 MHz
 
 * CURRENT REFERENCE
-XMREF IBIF IBIF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit NMOS, 5 uA/um keeps the tail vdsat near 0.13 V
-XMSINK PBIAS IBIF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 20 uA into the PMOS reference
-XMPREF PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit PMOS, wide for vsdsat near 0.2 V at ss_cold
+XMREF IBIF IBIF VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit NMOS, wide so the tail stays saturated at 0.11 V (ss_cold)
+XMSINK PBIAS IBIF VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ one unit into the PMOS reference
+XMPREF PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ unit PMOS, wide for a low vsdsat in the bleed
 
 * COMMON-MODE REPLICA
-* One finger of the pair at 1/20 of its current, above a resistor that copies the tail voltage.
-* The replica resistors are res_high_po like the bias loop, so the 0.3 V tail drop holds over corners.
-XMPREP VCM PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=25.16 ps=25.16 $ two units, 40 uA
+* One finger of the pair at 1/20 of its current, above resistors that copy the source and tail voltages.
+* The tail is held low (0.17 V at tt) to leave Vds for the pair at ff_hot, where its IM3 rises fastest.
+XMPREP VCM PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=2 ad=34.8 as=34.8 pd=121.2 ps=121.2 $ two units
 XMREP VCM VCM REPS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one pair finger, same current density
-XRSREP REPS REPT VSS sky130_fd_pr__res_high_po w=0.35 l=1.44 $ 2.25 kohm, 20 times the degeneration
-XRTREP REPT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.1 $ 7.5 kohm, 0.3 V at 40 uA for the tail
+XRSREP REPS REPT VSS sky130_fd_pr__res_high_po w=0.35 l=3.65 $ 4.6 kohm, 20 times the degeneration
+XRTREP REPT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.66 $ 2.6 kohm, 0.17 V on the tail at tt
 
 * INPUT PAIR
 XM1 IFN GATEP SOURCEP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=20 ad=23.2 as=23.2 pd=86.38 ps=86.38 $ 24 um2 for 1.8 mV offset sigma, L 0.3 for output resistance
 XM2 IFP GATEN SOURCEN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=20 ad=23.2 as=23.2 pd=86.38 ps=86.38 $ 24 um2 for 1.8 mV offset sigma, L 0.3 for output resistance
-XRS1 SOURCEP TAIL VSS sky130_fd_pr__res_high_po w=5.73 l=0.7 $ 112 ohm, (gm+gmb)Rs near 1.3 for linearity at 8 dB gain
-XRS2 SOURCEN TAIL VSS sky130_fd_pr__res_high_po w=5.73 l=0.7 $ 112 ohm, (gm+gmb)Rs near 1.3 for linearity at 8 dB gain
-XMTAIL TAIL IBIF VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=80 ad=92.8 as=92.8 pd=343.78 ps=343.78 $ 80 units, 1.6 mA
+XRS1 SOURCEP TAIL VSS sky130_fd_pr__res_high_po w=5.73 l=2.77 $ 230 ohm, trades gain down to 5 dB (ss_cold) for IIP3
+XRS2 SOURCEN TAIL VSS sky130_fd_pr__res_high_po w=5.73 l=2.77 $ 230 ohm, trades gain down to 5 dB (ss_cold) for IIP3
+XMTAIL TAIL IBIF VSS VSS sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=80 ad=556.8 as=556.8 pd=1944 ps=1944 $ 80 units, 2.0 mA at tt
 
 * LOADS AND BLEED
-* The bleed carries three quarters of the pair current, so the loads drop only 0.5 V.
-XRL1 VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=9.5 $ 2.47 kohm, 0.2 mA for a 0.5 V drop
-XRL2 VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=9.5 $ 2.47 kohm, 0.2 mA for a 0.5 V drop
-XMB1 IFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=32 ad=111.4 as=111.4 pd=393.86 ps=393.86 $ 32 units, 0.6 mA, L 0.5 for output resistance
-XMB2 IFP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=32 ad=111.4 as=111.4 pd=393.86 ps=393.86 $ 32 units, 0.6 mA, L 0.5 for output resistance
+* The bleed carries 35 of the 40 units on each side. The output CM sits near 1.33 V at every corner,
+* which leaves the bleed about 0.4 V of Vsd at ss_cold. Both a higher and a lower CM raise IM3.
+XRL1 VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=33.48 $ 8 kohm, 0.46 V drop at tt, so the 1 kohm load sets the gain
+XRL2 VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=33.48 $ 8 kohm, 0.46 V drop at tt, so the 1 kohm load sets the gain
+XMB1 IFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2100 l=0.5 nf=35 ad=609 as=609 pd=2111 ps=2111 $ 35 units, low vsdsat keeps its gds linear
+XMB2 IFP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2100 l=0.5 nf=35 ad=609 as=609 pd=2111 ps=2111 $ 35 units, low vsdsat keeps its gds linear
 
 * WIRE-LOAD ESTIMATES
 CWXP XP VSS 20f $ wire and coupling-cap bottom plate

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. "Exists" says whether the covering run is in the project now. Every figure in the last column is from the schematic, made by the bench it names at the three corners in CI.
+The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. The review of the first landed circuit added R11 to R16 and the review of the revised plan R17 to R21. D1 was found while redesigning. "Exists" says whether the covering run is in the project now. Figures in the last column name their run and say whether they come from the schematic or from the extracted gm and quad.
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +57,9 @@ The plan was reviewed before design work by reviewers who read only the specific
    * - R8
      - medium
      - The inductor's series resistance lifts the main sources, so the main current falls to 0.4 to 0.86 mA of the replica's.
-     - The replica's source carries 8 times the inductor's DC resistance.
-     - ``s11`` prints ``main_ma`` and the main current over eight times the replica's; row ``main_current`` (0.9 to 1.1) at three corners.
-     - yes, and missed: the ratio is 1.21, 1.27 and 1.17 at tt, ss_cold and ff_hot, because the replica sits at 0.8 V of Vds against 1.47 V on the main device; listed in the pending list
+     - The replica's source carries 8 times the inductor's DC resistance. Replaced in the redesign: each gate's replica is a main finger inside gm whose source sits on the opposite input, so the inductor's drop no longer enters (D1).
+     - ``s11`` prints ``main_ma`` and the main current over eleven times the replica's (eight for the width, about 1.37 for the replica's lower Vds); row ``main_current`` (0.9 to 1.1) at three corners.
+     - yes: met at three corners (1.03 at tt, extracted gm, ``signoff sim ... s11``); 1.22 at the crossing ff, 85 C, resistors high, listed in the pending list
    * - R9
      - medium
      - A start-up device left on at 3% moves the reference by 9 to 15%, yet a ratio against the same circuit reads 1.00.
@@ -77,13 +77,13 @@ The plan was reviewed before design work by reviewers who read only the specific
      - With the quad running, DP/DN carry the commutated IF voltage, so an aux sized for 8g3 = c1^3 g3c with the quad off cancels only about 40% of the main pair's IM3.
      - The model solves the drain node with the running quad and hold capacitance attached, and the aux is sized from that; the transistor two-tone record comes before layout.
      - ``two_tone`` in both modes at three corners, rows ``iip3_tran_hl`` and ``iip3_tran_gain``; the DC fit's quad-off c1 beside the running c1.
-     - yes; the case holds and is open: the running c1 is 2.3 against 5.4 with the quad off at tt, and LIN_EN improves IIP3 by 0.34 dB at tt
+     - yes; the case held (running c1 2.3 against 5.4 with the quad off). The aux is now judged on the running two-tone only, and ``iip3_tran_gain`` stays unmet (D1, R11)
    * - S2
      - high
      - A configuration of kind models alone never holds the drawn core to DRC, LVS or extraction.
      - A configuration of kind analog for ``gm`` and ``quad`` comes with their layout, and the benches then simulate the extracted netlists.
      - ``signoff run`` on ``gm.toml`` and ``quad.toml``.
-     - no, the layout is pending
+     - yes: both drawn, DRC clean, LVS matched, ``s11_gm`` and ``conv_gain_quad`` met at three corners on the extracted cells
    * - S3
      - medium
      - IM2 read at 1 MHz is filtered by the IF coupling high-pass, so IIP2 reads high; the harmful product lands at the 20 MHz IF.
@@ -96,3 +96,75 @@ The plan was reviewed before design work by reviewers who read only the specific
      - The model fits switch current against gate and channel voltages at each corner and includes its cubic term in both modes.
      - ``two_tone`` prints the drains' and XP/XN's IIP3 at every corner; ``iip3_hl`` at three corners.
      - partly: the running two-tone loses 0.4 dB of IIP3 from the drains to XP/XN at ss_cold and 2.8 dB at ff_hot, so the quad and hold nodes carry a share the model must keep; the model is pending
+   * - R11
+     - high
+     - LIN_EN improves the landed mixer's two-tone IIP3 by 0.1 to 0.7 dB, and forcing the aux bias anywhere moves it by under 1 dB.
+     - The two-tone of the running mixer became the measure of the aux. The main pair's gate bias now follows the inputs' common mode (D1), which lifts HL IIP3 to +5.4 dBm or more. Three aux designs were tried on it; none gives a usable improvement.
+     - ``two_tone`` rows ``iip3_tran_hl`` and ``iip3_tran_gain``; ``aux_sweep`` in the design notes; the three records in ``doc/attempts``.
+     - yes; ``iip3_tran_hl`` met (+5.6, +9.5, +7.6 dBm with gm and quad extracted); ``iip3_tran_gain`` unmet (0.11 dB at tt), pending with its best figure of 5.4 dB
+   * - R12
+     - high
+     - The IF amplifier alone refers to 0.79 V of input IIP3 at ff_hot and limits the mixer there.
+     - More degeneration (230 ohm), more current and a lower tail; gain moved out of the amplifier.
+     - ``ifamp_op`` prints the two-tone IIP3 at its input for tones 1 and 5 MHz apart; ``two_tone`` prints the XP/XN IIP3 beside the output's.
+     - yes: 2.23 to 2.62 V (1 MHz apart) and 2.09 to 2.43 V (5 MHz apart), schematic; the back end refers to about +7.9 dBm at tt. ``ifamp_gain`` (7 dB) is missed at 5.0 to 6.2 dB and listed
+   * - R13
+     - medium
+     - ``ifamp_op`` biased the IF amplifier from an ideal 20 uA at every corner.
+     - The bench takes its bias from ``bias`` and ``startup`` and prints IBIF and the pair current.
+     - ``ifamp_op`` at three corners.
+     - yes: IBIF 18.5, 28.9 and 44.3 uA at ss_cold, tt and ff_hot
+   * - R14
+     - high
+     - With the quad held the Gm stage reads several dB better than running at ss_cold, and the switches' own IM3 is not separated.
+     - The breakdown takes the drains from the running two-tone; the switches' overdrive was raised (R20); the model's switch fits come with the model.
+     - ``two_tone`` prints drains, XP/XN and output; ``quad_two_tone`` isolates the quad and IF amplifier.
+     - partly: both run; the model's switch term is pending
+   * - R15
+     - high
+     - IIP2 read with tones 1 MHz apart lands at the IF coupling corner and reads high.
+     - IIP2 uses tones 2.395 and 2.415 GHz.
+     - ``iip2``.
+     - no, pending with the model
+   * - R16
+     - medium
+     - A deck that includes only ``mixer.spice`` fails in a configuration of kind analog.
+     - Every deck includes every cell file.
+     - ``signoff run`` on ``gm.toml`` and ``quad.toml``.
+     - yes: both pass
+   * - R17
+     - high
+     - The aux's IM3 carries the drain's phase, so a perfect aux leaves sin(phase) of the main pair's IM3.
+     - Complex c1 with the quad running is printed; a phase-lead aux gate network was tried (attempt 3).
+     - ``two_tone`` prints c1's magnitude and phase.
+     - yes: c1 lags by 9.3 to 10.4 degrees on the schematic and 14.1 to 17.0 degrees with gm and quad extracted, so the drain's time constant is 0.28 and 0.30 at tt and ss_cold, over the 0.25 asked. The phase is not what stops the aux here: the stage's IM3 lies 55 to 164 degrees off the drain axis (D1)
+   * - R18
+     - high
+     - The quad and IF coupling were budgeted at -4.5 dB, but XP/XN sit 0.1 to 0.9 dB above the drains, so the IF amplifier sees 5 dB more than planned.
+     - Gain moved out of the IF amplifier; V(XP-XN)/V(DP-DN) printed running.
+     - ``two_tone`` prints the ratio and the XP/XN IIP3; ``ifamp_op`` its IIP3 with its real bias.
+     - yes: -0.39 to +0.35 dB from drains to XP/XN, schematic; the IF amplifier refers to about +11.5 dBm at tt
+   * - R19
+     - high
+     - A bias law tied to the master current misses the aux null by -33% and +80% at ss_cold and ff_hot.
+     - The aux bias was to follow the running null at each corner. No null exists on the running circuit at any corner, so the landed replica law stays.
+     - ``aux_sweep`` at three corners in the design notes, with the bias beside it.
+     - yes, and the case cannot be closed: the sweep shows no null (design notes)
+   * - R20
+     - medium
+     - The switches get only about 0.45 V peak of overdrive at 1.71 V.
+     - Switches 12 um, gate coupling about 250 fF, channel level 0.15 V; the gate peaks at 1.78 V at ss_cold.
+     - ``quad_two_tone`` at three corners; ``conv_gain`` prints the gate peak and the spread of the LO over the four gates.
+     - yes: the quad's IIP3 rose by 2.6, 4.4 and 3.6 dB at tt, ss_cold and ff_hot (schematic); 2.6 dB at tt is short of the 3 dB aimed for
+   * - R21
+     - medium
+     - The first breakdown took the Gm stage with LO_HOLD asserted, a state that never occurs.
+     - The breakdown reads the running drains.
+     - The breakdown table in the design notes.
+     - yes
+   * - D1
+     - high
+     - The running Gm stage is compressive at every size tried, because the common-mode IM2 current at the tone spacing crosses the inductor's 60 ohm while the gates are held by their bias resistors.
+     - Each gate is biased from a one-finger replica on the opposite input, so it follows the sources' common mode. An aux fed from its drain still cannot cancel the rest, whose IM3 phasor lies off the drain axis.
+     - ``two_tone``; the three records in ``doc/attempts``.
+     - yes: HL IIP3 +5.4 to +7.4 dBm at the three corners against +2.1, -1.1 and +4.4 dBm landed (schematic)

@@ -2,28 +2,29 @@
 
 ophpdmixer is a wideband double-balanced down-conversion mixer for SKY130. It takes 0.8 to 2.5 GHz RF to a 20 MHz IF, from a 1.71 to 1.89 V supply over -40 to 85 C. Its input stage is a capacitive cross-coupled common-gate transconductor with a PMOS post-distortion pair at its drains, which LIN_EN turns on (high-linearity mode, HL) or off (high-gain mode, HG). The specification asks for an IIP3 of at least -2 dBm at every corner in HL, and for at least 4 dB of IIP3 improvement from LIN_EN.
 
-Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas on every device and estimated wire loads between blocks. Nothing is drawn yet.
+Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas on every device. The core, `gm` and `quad`, is drawn in Magic by one script each and simulated extracted; the other blocks carry estimated wire loads.
 
 ```
  50 ohm port -> bench balun 1:1.41 -> RFP/RFN
                                         |
                        lt (centre-tapped inductor, Q 10)
                                         |
-  RFP/RFN -> gm: common-gate NMOS pair, MIM cross-coupled gates,
-             res_high_po loads, PMOS aux pair at DP/DN (LIN_EN)
-          -> quad: four NMOS switches, AC-coupled, channel near 0.3 V
+  RFP/RFN -> gm: common-gate NMOS pair, MIM cross-coupled gates biased
+             from replicas on the opposite inputs, res_high_po loads,
+             PMOS aux pair at DP/DN (LIN_EN)
+          -> quad: four NMOS switches, AC-coupled, channel near 0.15 V
           -> XP/XN (hold capacitance) -> ifamp: NMOS pair, tail,
              degeneration, res_high_po loads and bleed -> IFP/IFN
   LOP/LON -> lobuf: self-biased inverter chains -> quad gates
-  bias:  beta multiplier with start-up; VGM, VGA, VGQA/VGQB, VQCH, IBIF
+  bias:  beta multiplier with start-up; IGM1/IGM2, VGA, VGQA/VGQB, VQCH, IBIF
          LO_HOLD holds the quad in one state for .ac and .noise
 ```
 
 | Cell | File | Contents |
 |---|---|---|
 | mixer | `cells/mixer.spice` | top level and the wire loads between blocks |
-| gm | `cells/gm.spice` | main pair, cross-coupling, drain loads, aux pair |
-| quad | `cells/quad.spice` | switches, RF and LO coupling, gate and channel bias |
+| gm | `cells/gm.spice`, `layout/gm.tcl` | main pair and its gate replicas, cross-coupling, drain loads, aux pair |
+| quad | `cells/quad.spice`, `layout/quad.tcl` | switches, RF and LO coupling, gate and channel bias |
 | ifamp | `cells/ifamp.spice` | hold capacitance, input coupling, pair, replica, loads |
 | lobuf | `cells/lobuf.spice` | two inverter chains and their antiphase hold |
 | bias | `cells/bias.spice` | beta multiplier, replicas, LIN_EN and LO_HOLD switching |
@@ -43,42 +44,62 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 
 ## Results
 
-All figures below are from the schematic (no layout is extracted yet). Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). The CI run is `signoff run signoff/mixer.toml`; the design runs are the `make` targets named in the last column.
+Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). The figures come from `signoff run` on the three configurations in `signoff/` (CI), or from `signoff sim` of the bench named where the run was a design run. In `mixer.toml` the drawn cells gm and quad are extracted (capacitance only) and the other blocks are schematic; `gm.toml` and `quad.toml` each extract their own cell. The full datasheet is not written yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Configuration, bench |
 |---|---|---|---|---|---|
-| Conversion gain, HL | at least 10 dB | 15.38 | 15.24 | 15.47 | CI, `conv_gain` |
-| S11, 0.8 to 2.5 GHz, quad held | at most -8 dB | -10.28 | -9.66 | -11.03 | CI, `s11` |
-| Supply power, HL / HG | at most 20 mW | 12.30 / 12.25 | | | CI, `power` |
-| Start-up, iref_ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | CI, `startup` |
-| LO duty at a quad gate | 40 to 60 % | 50.8 | 50.5 | 50.5 | CI, `startup` |
-| Beta-multiplier loop gain | at most -2 dB | -4.35 | -4.79 | -3.92 | CI, `stability` |
-| LO self-bias phase margin | at least 45 deg | 87.7 | 83.1 | 91.5 | CI, `stability` |
-| IIP3, HL, two-tone transient | at least -2 dBm | +2.05 | -1.12 | +4.39 | CI, `two_tone` |
-| IIP3 improvement from LIN_EN, two-tone | at least 4 dB | 0.34 | | | CI, `two_tone` |
-| Main current over eight times its replica's | 0.9 to 1.1 | 1.21 | 1.27 | 1.17 | CI, `s11` |
+| Conversion gain, HL | at least 10 dB | 13.44 | 13.42 | 13.24 | mixer, `conv_gain` |
+| S11, 0.8 to 2.5 GHz, quad held | at most -8 dB | -10.35 | -9.58 | -11.17 | mixer, `s11` |
+| S11 with gm extracted | at most -8 dB | -10.35 | -9.58 | -11.17 | gm, `s11` |
+| Conversion gain with quad extracted | at least 10 dB | 13.91 | 14.00 | 13.61 | quad, `conv_gain` |
+| Spread of the LO over the four quad gates | at most 2 % | 0.31 | 0.30 | 0.36 | quad, `conv_gain` |
+| Supply power, HL / HG | at most 20 mW | 13.91 / 13.85 | | | mixer, `power` |
+| Start-up, iref_ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | mixer, `startup` |
+| LO duty at a quad gate | 40 to 60 % | 50.8 | 50.6 | 50.6 | mixer, `startup` |
+| Beta-multiplier loop gain | at most -2 dB | -4.35 | -4.79 | -3.92 | mixer, `stability` |
+| LO self-bias phase margin | at least 45 deg | 87.7 | 83.1 | 91.5 | mixer, `stability` |
+| Switch held on / off, Vgs - Vth | at least 0.5 / at most -0.3 V | 0.88 / -0.92 | 0.72 / -0.99 | 1.04 / -0.86 | mixer, `s11` |
+| Main current over eleven replicas | 0.9 to 1.1 | 1.03 | 1.01 | 1.09 | mixer, `s11` |
+| IF amplifier headroom | at least 50 mV | 96.7 | 60.2 | 138.9 | mixer, `ifamp_op` |
+| IF amplifier gain at 20 MHz | at least 7 dB | **5.67** | **5.01** | **6.20** | mixer, `ifamp_op`, unmet |
+| IIP3, HL, two-tone transient | at least -2 dBm | +5.63 | +9.50 | +7.57 | mixer, `two_tone` |
+| IIP3, HG, two-tone transient | | +5.53 | +8.81 | +7.01 | mixer, `two_tone` |
+| IIP3 improvement from LIN_EN, two-tone | at least 4 dB | **0.11** | | | mixer, `two_tone`, unmet |
+| IF output offset, worst of 20 samples | at most 56 mV | **79.9** | | | mixer, `mismatch`, unmet |
+| LO duty error at a quad gate, worst of 20 samples | at most 10 % | 2.14 | | | mixer, `mismatch` |
 | IIP3 (model), IIP3 improvement (model), IIP2, model agreement | | not built | | | |
 
-The linearisation does not work yet: LIN_EN improves IIP3 by 0.34 dB at tt where 4 dB is needed. The main pair also runs about 20% above its gate replica. Both rows stand in `signoff/pending` with their figures, beside the parts not built yet (the model, the layout, the mismatch rows and the records). The causes are in `doc/design_notes.md`. The project's review table is `doc/design_review.rst`.
+HL IIP3 now clears -2 dBm by 7.6 dB or more at every corner (the two-tone figures come from `signoff sim signoff/mixer.toml two_tone --corner tt,ss_cold,ff_hot` on the same netlists as CI), but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The IF amplifier's gain row and the IF output offset over mismatch are also unmet. Each unmet row stands in `signoff/pending` with its figure, beside the parts not built yet (the model, the records and the datasheet), so `signoff run` on `mixer.toml` ends SIGNOFF OPEN; `gm.toml` and `quad.toml` end SIGNOFF PASS. The project's review table is `doc/design_review.rst`.
 
 ## Running it
 
-The project needs ngspice, make, patch, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed with the machine image (`signoff help`). `.ci/run` installs what is missing and then runs the test command. On a fresh machine:
+The project needs ngspice, Magic, make, patch, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed with the machine image (`signoff help`), which also runs KLayout and Netgen for DRC and LVS. `.ci/run` installs what is missing and then runs the test command. On a fresh machine:
 
 ```
 bash .ci/run        # installs what is missing, then runs the tests: make check
 make conv-gain      # the main job: conversion gain of the whole mixer at tt
 ```
 
-`make check` runs the pytest cases of `model/`, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+`make check` runs the pytest cases of `model/`, draws gm and quad (`make layout`, into `build/layout/`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-Design runs that no row reads are `make two-tone` (all three corners), `make dc-fit` (the DC-fit residual table) and `signoff sim signoff/mixer.toml lobuf --corner tt` (the LO buffer alone).
+Design runs that no row reads:
 
-CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` on the 8-core development machine:
+| Command | What it gives |
+|---|---|
+| `make two-tone` | the two-tone bench at the three corners |
+| `make dc-fit` | the DC-fit residual table of the landed circuit |
+| `make layout-png` | `doc/gm_layout.png` and `doc/quad_layout.png` |
+| `signoff sim signoff/mixer.toml aux_sweep --corner tt,ss_cold,ff_hot` | HL IIP3 with the aux bias forced about where `bias` puts it |
+| `signoff sim signoff/mixer.toml quad_two_tone --corner tt` | the quad and IF amplifier driven from a stand-in for the Gm stage |
+| `signoff sim signoff/mixer.toml lobuf --corner tt` | the LO buffer alone |
+| `signoff sim signoff/design/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high` | a bench at the crossings of the supply, temperature and passive ranges |
+
+CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` on the 8-core development machine, with the landed schematic unless marked:
 
 | Bench | CPU time |
 |---|---|
 | two_tone | 11.5 min |
+| mismatch, 20 samples, gm and quad extracted, 200 ns transient | 28 min in all, 84 s a sample |
 | startup | 63 s |
 | conv_gain | 59 s |
 | power | 16 s |
@@ -87,4 +108,4 @@ CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff si
 | s11 | 1.3 s |
 | stability | 1.3 s |
 
-`signoff run` runs the corners side by side, so a whole CI run takes about the time of one two_tone run: 744 s for the specification rows and about 14 min in all on the 8-core machine.
+`signoff run` runs the corners and samples side by side. With gm and quad extracted, one two_tone run took over 20 minutes of wall time on a loaded machine, so the bench is allowed 30 minutes. The mismatch transient was shortened to 150 ns after that measurement.

@@ -1,8 +1,143 @@
 # Design notes
 
-These notes keep what we measured while designing, each design failure with its cause and fix, and the runs that made every figure. All figures are from the schematic. Nothing is drawn yet.
+These notes keep what we measured while designing, each design failure with its cause and fix, and the runs that made every figure. Each figure says whether it comes from the schematic or from the extracted layout of gm and quad. The sections on the landed circuit describe the first schematic and are kept as they were measured.
+
+## Linearisation redesign
+
+### What limits the Gm stage
+
+The running Gm stage is compressive, and the cause is not the main devices' own cubic term. We found it with a design deck of the Gm stage alone (the bench balun, `lt` and the gm devices with forced biases, the running quad replaced by 150 ohm through 3.2 pF, which gives the running c1). That deck is not kept in the project, so its figures below are design estimates and every row is judged on the whole mixer.
+
+- The common-mode IM2 current at the tone spacing flows through the 60 ohm of `lt` to VSS. The landed gates were held at that frequency by 21 kohm to a fixed VGM, so the IM2 voltage appeared on vgs and mixed with the tones. With the inductor's resistance set to 10 ohm in the deck, the drains' IIP3 rose from +3.3 to +7.2 dBm (main pair 96 um at 0.9 mA), and with the bodies tied to the sources to +5.3 dBm.
+- The stage's IM3 phasor lies at 164 degrees from the drain fundamental (180 degrees is compressive). An aux fed from its own drain adds compression of the same sign, so the planned PMOS aux can only make it worse. Widths of 100 to 400 um did so at every bias tried (attempt 1), and the landed 8 um aux moves the drains by at most 0.25 dB.
+- Toward moderate inversion the main pair's own cubic term is expansive (a DC fit of 288 um at 0.5 mA gives k3/k1 of +190 per V^2 of source swing), but it does not take over from the spacing term at any current that still matches the input.
+
+The fix that we kept biases each main gate from a one-finger replica whose source sits on the opposite input, the node that the gate's coupling capacitor already follows. The gate then follows the sources' common mode at the tone spacing, and the main current mirrors the replica's whatever the inductor's drop, which also closes `main_current`. For a 96 um main pair the design deck gives +6.7/+7.9 dBm (lower/upper product) at 0.87 mA against +3.3 dBm at 0.91 mA with the landed bias.
+
+### Attempts at a working aux
+
+Three designs were tried for the LIN_EN improvement, each recorded in its own note under `doc/attempts/`:
+
+1. The plan as written (main pair toward moderate inversion, weak-inversion PMOS aux from its own drain). The aux worsens IIP3 at every bias.
+2. The replica gate bias with the main pair toward moderate inversion. The stage becomes expansive, but its IM3 phasor lies 55 degrees off the drain fundamental, so the aux cancels only the in-phase part and the worse product does not improve.
+3. A PMOS aux cross-coupled from the opposite drain through a phase-lead network. On the running mixer it reaches +7.2 dBm in HL against +1.8 dBm in HG at tt (5.4 dB) with VGA forced, but only in a window under 30 mV wide, with the aux in triode, the drains no better than in HG, and no usable bias at ss_cold or ff_hot. It was not taken.
+
+The phase limit of the review of the revised plan (R17) is met on the running circuit in the design we kept (c1 lags by 9 to 10 degrees), and is not what stops the aux. The aux that stays in the design is the landed one (8 um, about 40 uA), and LIN_EN moves IIP3 by -0.4 to +0.6 dB. `iip3_tran_gain` stays unmet, with its best figure of 5.4 dB from attempt 3, and stands in `signoff/pending` with the three records named in its row.
+
+### Stage breakdown of the design
+
+Run: `signoff sim signoff/mixer.toml two_tone --corner tt,ss_cold,ff_hot`, schematic of every block (before the layout keys were added), tones 1 MHz apart at -25 dBm, window from 800 ns. The drains are read at RF, XP/XN and the output at IF. c1 is the differential drain phasor over the differential source phasor with the quad running.
+
+| Figure | tt HL | tt HG | ss_cold HL | ss_cold HG | ff_hot HL | ff_hot HG |
+|---|---|---|---|---|---|---|
+| IIP3 at the output (dBm) | +5.37 | +5.23 | +7.10 | +7.49 | +7.38 | +6.78 |
+| IIP3 at XP/XN (dBm) | +6.60 | +6.73 | +9.02 | +8.44 | +10.24 | +9.80 |
+| IIP3 at the drains (dBm) | +8.93 | +9.32 | +4.22 | +3.63 | +18.50 | +18.49 |
+| c1, magnitude | 2.67 | 2.81 | 2.45 | 2.56 | 2.88 | 3.06 |
+| c1, phase (deg) | -10.0 | -10.1 | -10.3 | -10.4 | -9.3 | -9.5 |
+| XP/XN over drains (dB) | -0.10 | +0.01 | +0.27 | +0.35 | -0.39 | -0.24 |
+| Gain of one tone (dB) | 13.67 | 14.27 | 13.49 | 13.93 | 13.61 | 14.37 |
+
+- At tt the back end limits. Taken apart by adding IM3 powers, the quad refers to about +10.4 dBm at the port and the IF amplifier to about +11.5 dBm, so the back end together is about +7.9 dBm, as budgeted.
+- At ss_cold the drains limit (+4.2 dBm), and the output reads 3 dB better than the drains, so the back end's IM3 partly cancels the Gm stage's there. We do not rely on it: the HL row has 9 dB of margin without it.
+- At ff_hot the Gm stage is far from limiting (+18.5 dBm) and the back end sets the figure.
+- HL IIP3 is +5.4 to +7.4 dBm at the three corners, against +2.1, -1.1 and +4.4 dBm for the landed circuit. The gain lost to moving gain out of the IF amplifier is 1.6 dB at tt.
+
+The same run with gm and quad extracted (`signoff sim signoff/mixer.toml two_tone --corner tt,ss_cold,ff_hot` after the layout keys were added to `mixer.toml`):
+
+| Figure | tt HL | tt HG | ss_cold HL | ss_cold HG | ff_hot HL | ff_hot HG |
+|---|---|---|---|---|---|---|
+| IIP3 at the output (dBm) | +5.63 | +5.53 | +9.50 | +8.81 | +7.57 | +7.01 |
+| IIP3 at XP/XN (dBm) | +6.67 | +6.81 | +7.64 | +6.63 | +10.13 | +9.68 |
+| IIP3 at the drains (dBm) | +9.45 | +9.89 | +2.57 | +2.13 | +19.00 | +18.30 |
+| c1, magnitude | 2.60 | 2.72 | 2.37 | 2.45 | 2.82 | 2.99 |
+| c1, phase (deg) | -15.6 | -16.0 | -16.6 | -16.9 | -14.1 | -14.6 |
+| Gain of one tone (dB) | 13.14 | 13.66 | 12.91 | 13.29 | 13.17 | 13.85 |
+
+The drawn core adds 4 to 6 degrees of drain lag. At tt and ss_cold the drain's time constant, omega C_d abs(c1)/(2 g1) = tan of the lag, is 0.28 and 0.30, over the 0.25 that the review of the revised plan asks (R17), and 0.25 at ff_hot. It does not decide the aux here, which fails for the reasons above, but any later aux must win those degrees back. At ss_cold the output again reads well above the drains (+9.5 against +2.6 dBm), so the back end's IM3 partly cancels the Gm stage's there.
+
+### Aux sweep
+
+Run: `signoff sim signoff/mixer.toml aux_sweep --corner tt,ss_cold,ff_hot`, schematic of every block, HL, tones 1 MHz apart at -25 dBm. The bench reads the aux gate bias VGA that `bias` sets, then forces VGA through 1 ohm at five points 30 mV apart with the middle one at the bias, and reads the output's and the drains' IIP3 (worse product) at each. A lower VGA gives the PMOS aux more current.
+
+| Corner | VGA from `bias` (V) | Output IIP3 at -60, -30, 0, +30, +60 mV (dBm) | Drain IIP3 at the same points (dBm) |
+|---|---|---|---|
+| tt | 0.878 | +5.58, +5.49, +5.35, +5.14, +4.87 | +9.18, +9.11, +8.96, +8.72, +8.37 |
+| ss_cold | 0.658 | +6.76, +6.51, +6.06, +5.48, +5.01 | +4.30, +4.43, +4.68, +5.03, +5.34 |
+| ff_hot | 1.066 | +7.22, +7.18, +7.14, +7.08, +7.00 | +18.69, +18.77, +18.82, +18.80, +18.62 |
+
+There is no null within 60 mV of the bias at any corner. The output moves by 0.2 to 1.8 dB over the whole span, and more aux current helps it a little at every corner while it helps the drains at tt and harms them at ss_cold. Because no null exists, the aux bias law of the plan (a law fitted to the null at each corner) has nothing to follow, and the landed law, a replica diode fed from the master current, stays.
+
+### Back end
+
+The IF amplifier keeps its input pair (80/0.3 um, 1.8 mV offset sigma) and takes more degeneration (230 ohm), 40% more current (seven mirror units) and a lower tail voltage (0.17 V at tt). Its loads are now 8 kohm with a bleed of 35 of 40 units, which keeps the output common mode at 1.32 to 1.36 V. `ifamp_op` now takes its bias from `bias` and `startup`, so it runs at the corner's true current.
+
+| `ifamp_op` | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain at 20 MHz (dB) | 5.67 | 5.01 | 6.20 |
+| Two-tone IIP3 at the input, 19 and 20 MHz (V) | 2.62 | 2.23 | 2.33 |
+| Two-tone IIP3 at the input, 15 and 20 MHz (V) | 2.43 | 2.09 | 2.21 |
+| HD3 IIP3 at the input (V) | 3.33 | 2.85 | 2.82 |
+| Headroom, smallest Vds - Vdsat (mV) | 96.7 | 60.2 | 138.9 |
+| Pair current (mA) | 2.05 | 1.24 | 3.24 |
+| IBIF from `bias` (uA) | 28.9 | 18.5 | 44.3 |
+
+The quad's switches went from 24 to 12 um, their gate coupling from 75 to about 250 fF, and the channel level from 0.31 to 0.15 V, which raises the LO overdrive in volts and keeps the gate within VSS - 0.1 V and VDD + 0.1 V (1.78 V peak at ss_cold). A design bench, `quad_two_tone`, drives the quad and IF amplifier from a 214 ohm Thevenin stand-in for the Gm stage (`signoff sim signoff/mixer.toml quad_two_tone --corner ...`, schematic, 0.4 V per tone).
+
+| `quad_two_tone` | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IIP3 at XP/XN, referred to the source, before / after (V) | 6.21 / 8.37 | 5.92 / 9.79 | 6.18 / 9.36 |
+| Gain, source to XP/XN, before / after (dB) | -5.80 / -5.32 | -5.77 / -5.23 | -5.72 / -5.29 |
+| Gate peak after (V) | 1.748 | 1.776 | 1.737 |
+
+At 0.4 V per tone the IM3 falls 3.7:1 rather than 3:1 against a run at 0.2 V, so this bench is not wholly small-signal. The before and after figures are compared at the same level, but their absolute values depend on it.
+
+
+### Crossings
+
+Run: `signoff sim signoff/design/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high` for BENCH in s11, stability, ifamp_op, conv_gain and startup, with gm and quad extracted. `signoff/design/crossings.toml` adds four corners to the mixer's configuration and is not run in CI: ss at 1.89 V and -40 C with passives high (slow and cold at high supply), ff at 1.71 V and 85 C with passives low (fast and hot at low supply), ss at 1.71 V and -40 C with passives low, and ff at 1.89 V and 85 C with passives high.
+
+| Figure | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| Conversion gain, HL (dB) | 13.41 | 13.12 | 13.75 | 13.37 |
+| S11, worst over the band (dB) | -9.96 | -10.85 | -10.48 | -10.57 |
+| Main current over eleven replicas | 1.07 | 1.03 | 0.94 | **1.22** |
+| Switch held on / off, Vgs - Vth (V) | 0.88 / -1.01 | 0.87 / -0.84 | 0.72 / -0.99 | 1.04 / -0.85 |
+| Beta-multiplier loop gain (dB) | -4.85 | -3.92 | -4.32 | -4.51 |
+| LO self-bias phase margin (deg) | 83.2 | 90.4 | 81.8 | 93.9 |
+| Start-up, iref_ratio | 1.00 | 1.00 | 1.00 | 1.00 |
+| LO duty at a quad gate (%) | 51.0 | 50.7 | 50.7 | 50.6 |
+| IF amplifier gain at 20 MHz (dB) | 5.08 | 6.12 | 6.74 | **4.69** |
+| IF amplifier headroom (mV) | 81 | 105 | 61 | 136 |
+| IF amplifier two-tone IIP3 at its input, 1 / 5 MHz apart (V) | 2.20 / 2.07 | 1.96 / 1.88 | 2.42 / 2.32 | 2.53 / 2.32 |
+| Spread of the LO over the four gates (%) | 0.29 | 0.36 | 0.37 | 0.29 |
+
+- `main_current` misses at ff_rc_high. There the master current is lowest for ff (high resistors, 85 C), the replica runs toward weak inversion, and its 0.7 V lower Vds counts for more. The fix holds the replica's drain near the main device's Vds, which changes the drawn gm. It is listed under `crossings` in `signoff/pending`.
+- The IF amplifier's gain is lowest at ff_rc_high (high loads against a 1/R bias), below the `ifamp_gain` row as at every corner.
+- At ff_hot_lv the IF amplifier's two-tone IIP3 falls to 1.96 V, below the 2.2 V we aimed for. The mixer's two-tone was not run at the crossings.
+
+### Mismatch
+
+Run: `signoff sim signoff/mixer.toml mismatch --corner tt --samples 20`, 20 fixed seeds. The bench takes the IF output's differential DC offset from an operating point with the LO idle, and the duty at the GA1 and GB1 quad gates from 40 LO periods from 200 ns, each gate sliced at its own mean. It was run twice: first on the schematic of every block, then with gm and quad extracted, which renumbers the devices and so changes every sample's draws.
+
+| Figure | Nominal | Schematic: least / greatest | Extracted gm and quad: least / greatest | Row limit |
+|---|---|---|---|---|
+| IF output offset, magnitude (mV) | 0.0 | 0.04 / 55.96 | 1.27 / 79.92 | 56 |
+| Worse LO duty error (%) | 1.2 | 0.54 / 2.17 | 1.09 / 2.14 | 10 |
+
+The offset limit comes from the IIP2 budget: 6.3 mV at the IF amplifier's input for the worst of 20 samples, times its DC gain of 8.9 (a design run that forced the pair's gates 1 mV apart at tt). The output offset's sigma is 24 to 31 mV over the two runs, 2.6 to 3.5 mV at the input against the 2.9 mV budgeted, because the loads and the bleed add to the input pair's own 1.8 mV. The first run met the limit by 0.1 mV and the second misses it at 79.9 mV, so the row stands unmet in `signoff/pending`. The budget gives no duty figure, so the duty row holds the LO window of 40 to 60 %; the nominal error of 1.2 % is the buffer's own. The IIP2 itself waits for the model.
+
+### Layout
+
+gm and quad are drawn by `layout/gm.tcl` and `layout/quad.tcl` with the kit's device generators (`make layout`), extracted for capacitance only, and judged by `signoff run` on `signoff/gm.toml` and `signoff/quad.toml`. `signoff/mixer.toml` takes both cells extracted. The pictures are `doc/gm_layout.png` and `doc/quad_layout.png` (`make layout-png`).
+
+- gm is 91.8 by 50.6 um. The main pair is one row of twenty one-finger units: a dummy, XMR1, four ABBA groups of XM1 and XM2, XMR2 and a dummy, so the replicas are the same unit as a main finger. The aux pair is a row of six units (dummy, ABBA, dummy). Every capacitor, load and bias resistor has its mirror image across the cell's axis. Extracted wiring is 396 fF.
+- quad is 117.7 by 52.0 um. The switches are two rows of one-finger units, the lower row the upper one turned end for end, so all four switches share the array's centre. The gate tracks run GA1, GB1, GB2, GA2 beside a grounded track, so both LO phases see the same stub length, and the RF and LO coupling caps are mirrored. Extracted wiring is 533 fF. Phase A couples 1.32 fF to SP and SN, phase B 1.40 fF. GB1 and GB2 each couple 0.68 fF to their drain through a metal4 riser, which GA1 and GA2 do not.
+- A planted fault, `tests/faults/quad_gate_strap.patch`, draws GA1's gate strap longer than its three mirror images. DRC and LVS pass it, and the row `quad_gate_balance` of `quad.toml` (spread of the LO over the four gates, at most 2 %) catches it.
 
 ## Linearisation on the landed circuit
+
+The figures in this section are from the first landed schematic, before the redesign above.
 
 The first whole-mixer schematic converts at every corner, but its post-distortion does nothing. We measured it in two ways: a DC fit of the main and aux devices at their operating points, and a two-tone transient of the whole mixer with the quad running.
 
@@ -90,9 +225,17 @@ Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt`. The IF amplifier's g
 ## Failures
 
 - **Bench balun at 5 nH.** S11 reached -4.0 dB at tt, -3.8 dB at ss_cold and -4.4 dB at ff_hot, and the balun alone into 100 ohm gave -3.7 dB. The primary's 25 ohm of reactance at 0.8 GHz shunts the 50 ohm port. The fix was 16 nH (80 ohm at 0.8 GHz), which gives -10.3, -9.7 and -11.0 dB at the three corners with the balun alone at -9.4 dB. The 5 nH figures come from copies of the `s11` run decks with the balun parameter changed, run with ngspice directly under signoff's start-up file.
-- **Post-distortion with no effect.** See the section above. Cause: main pair compressive in strong inversion, aux out of weak inversion and an order of magnitude too weak at the running drain swing, and the g2 cross term. The redesign is open.
-- **The IF amplifier limits at ff_hot.** `ifamp_op` gives an HD3-based IIP3 input amplitude of 1.39 V at tt, 1.69 V at ss_cold and 0.79 V at ff_hot (CI run), and the two-tone output sits 3.5 dB below XP/XN at ff_hot. The cause is not separated yet. The smallest Vds - Vdsat in the amplifier is lowest there (138 mV against 181 mV at tt), and the bench biases it from a fixed current (next item). The fix, moving gain out of the IF amplifier with more degeneration, is open.
-- **`ifamp_op` biased from an ideal 20 uA.** The bench feeds IBIF from a fixed current source at every corner, while `bias` gives 13.2, 20.6 and 31.6 uA at ss_cold, tt and ff_hot (`startup`, copy A). Its headroom and gain rows therefore judge a bias the circuit never has. The fix, feeding the bench from `bias`, is open.
+- **Post-distortion with no effect.** See the section above. Cause: main pair compressive in strong inversion, aux out of weak inversion and an order of magnitude too weak at the running drain swing, and the g2 cross term. The redesign found a different cause (the tone-spacing product through the inductor, D1) and fixed the gate bias; the aux improvement stays open.
+- **The IF amplifier limits at ff_hot.** `ifamp_op` gives an HD3-based IIP3 input amplitude of 1.39 V at tt, 1.69 V at ss_cold and 0.79 V at ff_hot (CI run), and the two-tone output sits 3.5 dB below XP/XN at ff_hot. The cause is not separated yet. The smallest Vds - Vdsat in the amplifier is lowest there (138 mV against 181 mV at tt), and the bench biases it from a fixed current (next item). Fixed by more degeneration, more current and a lower tail (see Back end).
+- **`ifamp_op` biased from an ideal 20 uA.** The bench feeds IBIF from a fixed current source at every corner, while `bias` gives 13.2, 20.6 and 31.6 uA at ss_cold, tt and ff_hot (`startup`, copy A). Its headroom and gain rows therefore judged a bias the circuit never has. Fixed: the bench now takes its bias from `bias`.
 - **Two-tone window opened too early.** The first `two_tone` deck opened its window at 300 ns and read HL IIP3 0.1 to 0.7 dB low, because the quad gate bias was still settling. The window now opens at 800 ns (see the table above).
 - **Design runs without the kit's compatibility mode.** Copies of run decks started with plain `ngspice -b` read the two-tone 1.1 dB high, since signoff's start-up file with `ngbehavior=hsa` was missing. Every direct run in these notes now sets `SPICE_USERINIT_DIR`.
 - **Two-tone phases in degrees.** The first two-tone deck set `units=degrees` to print the phase of c1, which also turned the arguments of sin and cos into degrees, and every tone read near -70 dBm. The deck now keeps radians and converts the phase alone.
+- **Aux from its own drain on a compressive stage.** Every aux width and bias made the Gm stage worse (attempt 1). Cause: the stage's IM3 comes from the tone-spacing product through the inductor's resistance and is compressive. Fix: the replica gate bias (D1); the aux improvement itself stays open.
+- **Cross-coupled aux in triode.** The best LIN_EN improvement found, 5.4 dB at tt, came from an aux in triode whose IM3 cancels the IF amplifier's, in a 30 mV window beside a gain peak (attempt 3). Not taken.
+- **IF amplifier gain below its row.** Moving gain out of the IF amplifier for IIP3 took its gain to 5.0 to 6.2 dB against the 7 dB row, which came from the first budget. Listed in `signoff/pending`.
+- **IF amplifier designs that did not reach 2.2 V.** A bleed at L 1 um (0.81 V at tt), narrower bleed units, 8 to 9 mirror units with a 0.3 V tail (negative headroom at ff_hot), output common modes above 1.4 V or below 1.2 V, and longer input pairs (1.8 to 1.9 V at ff_hot). The two-tone figure also depends on level: 0.2 V per tone read about 20% lower than 0.1 V.
+- **Quad sizes that did not reach the IIP3 aimed for.** 24 um switches with more coupling (+1.7 dB at ss_cold), 36 um (worse, 0.5 dB less gain), 16 and 10 um, and gate bias moved 40 mV either way (both worse). 12 um with about 250 fF of coupling was kept; at tt it gains 2.6 dB against the 3 dB aimed for.
+- **Probes of renumbered devices.** Once gm and quad were extracted, `s11` could no longer read `@m.xdut.xgm.xm1` or the quad switches. It now reads the main current at the inductor and the bias mirrors, and the switches' overdrive from node voltages against the quad gate replica's threshold.
+- **`main_current` at a crossing.** See Crossings. Open.
+- **IF output offset over mismatch.** The loads and bleed of the IF amplifier add about as much offset as its input pair, and the worst of 20 samples reads 79.9 mV against 56 mV (see Mismatch). Open.
