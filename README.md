@@ -108,4 +108,4 @@ CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff si
 | s11 | 1.3 s |
 | stability | 1.3 s |
 
-`signoff run` runs the corners and samples side by side. With gm and quad extracted, one two_tone run took over 20 minutes of wall time on a loaded machine, so the bench is allowed 30 minutes. The mismatch transient was shortened to 150 ns after that measurement.
+`signoff run` runs the corners and samples side by side. With gm and quad extracted, one two_tone run took over 20 minutes of wall time on a loaded machine, so the bench is allowed 30 minutes. The mismatch transient was shortened to 150 ns after that measurement. A whole `.ci/run` on a clean clone took 21.5 min of wall time and 88 min of CPU on the 8-core machine, most of it the three two_tone runs.
