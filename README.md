@@ -69,7 +69,7 @@ Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacit
 | LO duty error at a quad gate, worst of 20 samples | at most 10 % | 2.14 | | | mixer, `mismatch` |
 | IIP3 (model), IIP3 improvement (model), IIP2, model agreement | | not built | | | |
 
-HL IIP3 now clears -2 dBm by 7.6 dB or more at every corner (the two-tone figures come from `signoff sim signoff/mixer.toml two_tone --corner tt,ss_cold,ff_hot` on the same netlists as CI), but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The IF amplifier's gain row and the IF output offset over mismatch are also unmet. Each unmet row stands in `signoff/pending` with its figure, beside the parts not built yet (the model, the records and the datasheet), so `signoff run` on `mixer.toml` ends SIGNOFF OPEN; `gm.toml` and `quad.toml` end SIGNOFF PASS. The project's review table is `doc/design_review.rst`.
+HL IIP3 now clears -2 dBm by 7.6 dB or more at every corner, but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The IF amplifier's gain row and the IF output offset over mismatch are also unmet. Each unmet row stands in `signoff/pending` with its figure, beside the parts not built yet (the model, the records and the datasheet), so `signoff run` on `mixer.toml` ends SIGNOFF OPEN; `gm.toml` and `quad.toml` end SIGNOFF PASS. The project's review table is `doc/design_review.rst`.
 
 ## Running it
 

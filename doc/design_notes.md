@@ -19,10 +19,10 @@ The fix that we kept biases each main gate from a one-finger replica whose sourc
 Three designs were tried for the LIN_EN improvement, each recorded in its own note under `doc/attempts/`:
 
 1. The plan as written (main pair toward moderate inversion, weak-inversion PMOS aux from its own drain). The aux worsens IIP3 at every bias.
-2. The replica gate bias with the main pair toward moderate inversion. The stage becomes expansive, but its IM3 phasor lies 55 degrees off the drain fundamental, so the aux cancels only the in-phase part and the worse product does not improve.
+2. The replica gate bias with the main pair toward moderate inversion. The stage turns toward expansive, but its IM3 phasor lies 55 degrees off the drain fundamental, so the aux cancels only the in-phase part and the worse product does not improve.
 3. A PMOS aux cross-coupled from the opposite drain through a phase-lead network. On the running mixer it reaches +7.2 dBm in HL against +1.8 dBm in HG at tt (5.4 dB) with VGA forced, but only in a window under 30 mV wide, with the aux in triode, the drains no better than in HG, and no usable bias at ss_cold or ff_hot. It was not taken.
 
-The phase limit of the review of the revised plan (R17) is met on the running circuit in the design we kept (c1 lags by 9 to 10 degrees), and is not what stops the aux. The aux that stays in the design is the landed one (8 um, about 40 uA), and LIN_EN moves IIP3 by -0.4 to +0.6 dB. `iip3_tran_gain` stays unmet, with its best figure of 5.4 dB from attempt 3, and stands in `signoff/pending` with the three records named in its row.
+The phase limit of the review of the revised plan (R17) is met on the schematic of the design we kept (c1 lags by 9 to 10 degrees) and missed once gm and quad are extracted (14 to 17 degrees, see below), but the phase is not what stops the aux. The aux that stays in the design is the landed one (8 um, about 40 uA), and LIN_EN moves IIP3 by -0.4 to +0.7 dB in the runs below. `iip3_tran_gain` stays unmet, with its best figure of 5.4 dB from attempt 3, and stands in `signoff/pending` with the three records named in its row.
 
 ### Stage breakdown of the design
 
@@ -39,7 +39,7 @@ Run: `signoff sim signoff/mixer.toml two_tone --corner tt,ss_cold,ff_hot`, schem
 | Gain of one tone (dB) | 13.67 | 14.27 | 13.49 | 13.93 | 13.61 | 14.37 |
 
 - At tt the back end limits. Taken apart by adding IM3 powers, the quad refers to about +10.4 dBm at the port and the IF amplifier to about +11.5 dBm, so the back end together is about +7.9 dBm, as budgeted.
-- At ss_cold the drains limit (+4.2 dBm), and the output reads 3 dB better than the drains, so the back end's IM3 partly cancels the Gm stage's there. We do not rely on it: the HL row has 9 dB of margin without it.
+- At ss_cold the drains limit (+4.2 dBm), and the output reads 3 dB better than the drains, so the back end's IM3 partly cancels the Gm stage's there. We do not rely on it: the drains alone stay 6.2 dB above the HL limit there (4.6 dB extracted).
 - At ff_hot the Gm stage is far from limiting (+18.5 dBm) and the back end sets the figure.
 - HL IIP3 is +5.4 to +7.4 dBm at the three corners, against +2.1, -1.1 and +4.4 dBm for the landed circuit. The gain lost to moving gain out of the IF amplifier is 1.6 dB at tt.
 
@@ -118,7 +118,7 @@ Run: `signoff sim signoff/design/crossings.toml BENCH --corner ss_cold_hv,ff_hot
 
 ### Mismatch
 
-Run: `signoff sim signoff/mixer.toml mismatch --corner tt --samples 20`, 20 fixed seeds. The bench takes the IF output's differential DC offset from an operating point with the LO idle, and the duty at the GA1 and GB1 quad gates from 40 LO periods from 200 ns, each gate sliced at its own mean. It was run twice: first on the schematic of every block, then with gm and quad extracted, which renumbers the devices and so changes every sample's draws.
+Run: `signoff sim signoff/mixer.toml mismatch --corner tt --samples 20`, 20 fixed seeds. The bench takes the IF output's differential DC offset from an operating point with the LO idle, and the duty at the GA1 and GB1 quad gates from 40 LO periods from 150 ns, each gate sliced at its own mean. It was run twice with the transient running to 216 ns: first on the schematic of every block, then with gm and quad extracted, which renumbers the devices and so changes every sample's draws. The CI run, with the 150 ns window and gm and quad extracted, gives the same worst offset (79.9 mV) and worst duty error (2.14 %).
 
 | Figure | Nominal | Schematic: least / greatest | Extracted gm and quad: least / greatest | Row limit |
 |---|---|---|---|---|
