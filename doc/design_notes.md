@@ -70,7 +70,7 @@ There is no null within 60 mV of the bias at any corner. The output moves by 0.2
 
 ### Back end
 
-The IF amplifier keeps its input pair (80/0.3 um, 1.8 mV offset sigma) and takes more degeneration (230 ohm), 40% more current (seven mirror units) and a lower tail voltage (0.17 V at tt). Its loads are now 8 kohm with a bleed of 35 of 40 units, which keeps the output common mode at 1.32 to 1.36 V. `ifamp_op` now takes its bias from `bias` and `startup`, so it runs at the corner's true current.
+The IF amplifier keeps its input pair (80/0.3 um, 1.8 mV offset sigma) and takes more degeneration (230 ohm), 40% more current (seven mirror units) and a lower tail voltage (0.17 V at tt). Its loads are now 8 kohm with a bleed of 35 of 40 units, which keeps the output common mode at 1.32 to 1.36 V. `ifamp_op` now takes its bias from `bias` and `startup`, so it runs at the corner's true current. The table comes from `signoff sim signoff/mixer.toml ifamp_op --corner tt,ss_cold,ff_hot` on the schematic; CI gives the same gain and headroom.
 
 | `ifamp_op` | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -131,8 +131,8 @@ The offset limit comes from the IIP2 budget: 6.3 mV at the IF amplifier's input 
 
 gm and quad are drawn by `layout/gm.tcl` and `layout/quad.tcl` with the kit's device generators (`make layout`), extracted for capacitance only, and judged by `signoff run` on `signoff/gm.toml` and `signoff/quad.toml`. `signoff/mixer.toml` takes both cells extracted. The pictures are `doc/gm_layout.png` and `doc/quad_layout.png` (`make layout-png`).
 
-- gm is 91.8 by 50.6 um. The main pair is one row of twenty one-finger units: a dummy, XMR1, four ABBA groups of XM1 and XM2, XMR2 and a dummy, so the replicas are the same unit as a main finger. The aux pair is a row of six units (dummy, ABBA, dummy). Every capacitor, load and bias resistor has its mirror image across the cell's axis. Extracted wiring is 396 fF.
-- quad is 117.7 by 52.0 um. The switches are two rows of one-finger units, the lower row the upper one turned end for end, so all four switches share the array's centre. The gate tracks run GA1, GB1, GB2, GA2 beside a grounded track, so both LO phases see the same stub length, and the RF and LO coupling caps are mirrored. Extracted wiring is 533 fF. Phase A couples 1.32 fF to SP and SN, phase B 1.40 fF. GB1 and GB2 each couple 0.68 fF to their drain through a metal4 riser, which GA1 and GA2 do not.
+- gm is 91.8 by 50.6 um. The main pair is one row of twenty one-finger units: a dummy, XMR1, four ABBA groups of XM1 and XM2, XMR2 and a dummy, so the replicas are the same unit as a main finger. The aux pair is a row of six units (dummy, ABBA, dummy). Every capacitor, load and bias resistor has its mirror image across the cell's axis. Extracted wiring is 396 fF (`signoff run signoff/gm.toml`, figure gm.wiring_fF).
+- quad is 117.7 by 52.0 um. The switches are two rows of one-finger units, the lower row the upper one turned end for end, so all four switches share the array's centre. The gate tracks run GA1, GB1, GB2, GA2 beside a grounded track, so both LO phases see the same stub length, and the RF and LO coupling caps are mirrored. Extracted wiring is 533 fF (`signoff run signoff/quad.toml`). In the same extraction, phase A couples 1.32 fF to SP and SN, phase B 1.40 fF. GB1 and GB2 each couple 0.68 fF to their drain through a metal4 riser, which GA1 and GA2 do not.
 - A planted fault, `tests/faults/quad_gate_strap.patch`, draws GA1's gate strap longer than its three mirror images. DRC and LVS pass it, and the row `quad_gate_balance` of `quad.toml` (spread of the LO over the four gates, at most 2 %) catches it.
 
 ## Linearisation on the landed circuit
