@@ -1,11 +1,13 @@
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt,ss_cold,ff_hot
+LEVELS := -35,-30,-25,-20,-15,-10
+BAND := 0.8e9,1.2e9,1.6e9,2.0e9,2.4e9
 LAYOUTS := $(wildcard layout/*.tcl)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test layout layout-png signoff conv-gain two-tone dc-fit clean
+.PHONY: check test layout layout-png signoff conv-gain model two-tone band s11-record records dc-fit clean
 
 check: test signoff
 
@@ -26,8 +28,24 @@ signoff: layout
 conv-gain:
 	signoff sim signoff/mixer.toml conv_gain --corner tt
 
+model:
+	signoff sim signoff/mixer.toml model --corner $(CORNERS) --out build/model
+
+# RECORDS, OUTSIDE CI
+# One extracted two-tone run takes 17 to 19 minutes of wall time, and the machine is shared, so three run at once.
 two-tone:
-	signoff sim signoff/mixer.toml two_tone --corner $(CORNERS) --out build/two_tone
+	signoff sim signoff/mixer.toml two_tone --corner $(CORNERS) --at ptone=$(LEVELS) -j 3 --out build/records/two_tone
+
+band:
+	signoff sim signoff/mixer.toml two_tone --corner tt --at ptone=-25 --at frf=$(BAND) -j 3 --out build/records/band
+
+s11-record:
+	signoff sim signoff/mixer.toml s11 --corner $(CORNERS) --out build/records/s11
+
+# Needs make model, make two-tone, make band and make s11-record first.
+records:
+	python3 records/plot.py
+	python3 records/s11.py
 
 dc-fit:
 	signoff sim signoff/mixer.toml dc_fit --corner $(CORNERS) --out build/dc_fit

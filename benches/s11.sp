@@ -72,5 +72,8 @@ let balun_s11_max_db = vecmax(db(2*v(ref_port) - 1))
 let balun_gain_db = db(abs(v(ref_p) - v(ref_n))/0.5)
 meas ac balun_gain_2g4_db find balun_gain_db at=2.4e9
 print s11_max_db balun_s11_max_db
+
+* curve for the datasheet
+wrdata s11_curve.txt s11_db
 .endc
 .end

@@ -1,4 +1,4 @@
-Two-tone IIP3 of the whole mixer in both modes, tones 2.400 and 2.401 GHz at -25 dBm each, LO 2.42 GHz
+Two-tone IIP3 of the whole mixer in both modes, tones 2.400 and 2.401 GHz at -15 dBm each, LO 2.42 GHz
 
 .include ../cells/lt.spice
 .include ../cells/gm.spice
@@ -9,8 +9,14 @@ Two-tone IIP3 of the whole mixer in both modes, tones 2.400 and 2.401 GHz at -25
 .include ../cells/startup.spice
 .include ../cells/mixer.spice
 .include balun.inc
-.param vdd=1.8 lin=1 ptone=-25 alo=0.447
+.param vdd=1.8 lin=1 ptone=-15 alo=0.447 frf=2.400e9
+* The output carries a component at the IM3 frequencies that grows 1:1 with the tones, about
+* 55 dB below them at ss_cold and 70 dB at tt. At -25 dBm a tone the ss_cold products fell
+* near it and IIP3 read 6 dB high. At -15 dBm they clear it by about 19 dB at ss_cold, while
+* the tones stay 18 dB or more below IIP3.
 .param atone='sqrt(2*50*1e-3*10**(ptone/10))'
+* a .param is no vector inside .control, so frf is copied there
+.csparam frf={frf}
 
 * SUPPLY AND PINS
 VDD vdd 0 {vdd}
@@ -20,14 +26,14 @@ VHOLD hold_drive 0 0
 RHOLD hold_drive lo_hold 1k
 
 * RF PORT, TWO TONES IN SERIES
-VRF1 rf_open rf_mid dc 0 sin(0 {2*atone} 2.400e9)
-VRF2 rf_mid 0 dc 0 sin(0 {2*atone} 2.401e9)
+VRF1 rf_open rf_mid dc 0 sin(0 {2*atone} {frf})
+VRF2 rf_mid 0 dc 0 sin(0 {2*atone} {frf+1e6})
 RRF rf_open port 50
 XBAL port rfp rfn balun
 
-* LO PORTS
-VLOP lop_open 0 dc 0 sin(0 {alo} 2.42e9)
-VLON lon_open 0 dc 0 sin(0 {-alo} 2.42e9)
+* LO PORTS, 20 MHz ABOVE THE FIRST TONE
+VLOP lop_open 0 dc 0 sin(0 {alo} {frf+20e6})
+VLON lon_open 0 dc 0 sin(0 {-alo} {frf+20e6})
 RLOP lop_open lop 50
 RLON lon_open lon 50
 
@@ -46,9 +52,9 @@ XDUT rfp rfn lop lon ifp ifn lin_en lo_hold vdd 0 mixer
 .control
 set num_threads=1
 
-* Tones land at IF 20 MHz (2.400 GHz) and 19 MHz (2.401 GHz), the products at 21 MHz
-* (2f1 - f2 = 2.399 GHz) and 18 MHz (2f2 - f1 = 2.402 GHz). The window is 1 us, whole
-* periods of every one of them.
+* Tones land at IF 20 MHz (frf) and 19 MHz (frf + 1 MHz), the products at 21 MHz
+* (2f1 - f2 = frf - 1 MHz) and 18 MHz (2f2 - f1 = frf + 2 MHz). The window is 1 us, whole
+* periods of every one of them while frf stays on the 1 MHz grid.
 * The window opens at 800 ns because the quad gate bias and channel level drift for several
 * hundred ns after the LO starts. Windows opening at 200 to 500 ns read IIP3 up to 2.3 dB off,
 * while those opening from 800 ns to 2.3 us agree within 0.05 dB at tt and ss_cold.
@@ -67,9 +73,9 @@ foreach mode 1 0
   let out = v(ifp_ac)[0,last] - v(ifn_ac)[0,last]
 
   * available power of each tone, half its open-circuit amplitude into 50 ohm
-  let w = 2*pi*2.400e9*t
+  let w = 2*pi*frf*t
   let avail1 = sqrt(mean(tone1*cos(w))^2 + mean(tone1*sin(w))^2)
-  let w = 2*pi*2.401e9*t
+  let w = 2*pi*(frf + 1e6)*t
   let avail2 = sqrt(mean(tone2*cos(w))^2 + mean(tone2*sin(w))^2)
   let pin1_dbm = 10*log10(avail1^2/100/1e-3)
   let pin2_dbm = 10*log10(avail2^2/100/1e-3)
@@ -95,22 +101,24 @@ foreach mode 1 0
   let hold_high = 2*sqrt(mean(hold*cos(w))^2 + mean(hold*sin(w))^2)
 
   * drains at RF, with the source phasor for c1
-  let w = 2*pi*2.400e9*t
+  let w = 2*pi*frf*t
   let drain_f1 = 2*(mean(drain*cos(w)) - j(mean(drain*sin(w))))
   let source_f1 = 2*(mean(source*cos(w)) - j(mean(source*sin(w))))
-  let w = 2*pi*2.401e9*t
+  let w = 2*pi*(frf + 1e6)*t
   let drain_f2 = 2*sqrt(mean(drain*cos(w))^2 + mean(drain*sin(w))^2)
-  let w = 2*pi*2.399e9*t
+  let w = 2*pi*(frf - 1e6)*t
   let drain_low = 2*sqrt(mean(drain*cos(w))^2 + mean(drain*sin(w))^2)
-  let w = 2*pi*2.402e9*t
+  let w = 2*pi*(frf + 2e6)*t
   let drain_high = 2*sqrt(mean(drain*cos(w))^2 + mean(drain*sin(w))^2)
 
   * IIP3 of each product against its nearer tone, referred to the port
   let iip3_low = pin1_dbm + (db(out_f1) - db(out_low))/2
   let iip3_high = pin2_dbm + (db(out_f2) - db(out_high))/2
   let iip3 = iip3_low
+  let im3 = out_low
   if iip3_high < iip3_low
     let iip3 = iip3_high
+    let im3 = out_high
   end
   let hold_iip3_low = pin1_dbm + (db(hold_f1) - db(hold_low))/2
   let hold_iip3_high = pin2_dbm + (db(hold_f2) - db(hold_high))/2
@@ -130,6 +138,10 @@ foreach mode 1 0
   let hold_over_drain = db(hold_f1/mag(drain_f1))
   let tone_gain = db(out_f1/avail1)
 
+  * first tone and worse product at IF as dBm in 50 ohm, so that output minus input is tone_gain
+  let out_dbm = 10*log10(out_f1^2/100/1e-3)
+  let im3_dbm = 10*log10(im3^2/100/1e-3)
+
   if $mode = 1
     let iip3_hl_dbm = iip3
     let iip3_hl_low_dbm = iip3_low
@@ -140,8 +152,11 @@ foreach mode 1 0
     let c1_phase_hl_deg = c1_phase
     let hold_over_drain_hl_db = hold_over_drain
     let tone_gain_hl_db = tone_gain
+    let out_hl_dbm = out_dbm
+    let im3_hl_dbm = im3_dbm
     print pin1_dbm pin2_dbm iip3_hl_dbm iip3_hl_low_dbm iip3_hl_high_dbm iip3_hold_hl_dbm iip3_drain_hl_dbm
     print c1_hl c1_phase_hl_deg hold_over_drain_hl_db tone_gain_hl_db
+    print out_hl_dbm im3_hl_dbm
     set iip3_hl = "$&iip3"
   else
     let iip3_hg_dbm = iip3
@@ -153,8 +168,11 @@ foreach mode 1 0
     let c1_phase_hg_deg = c1_phase
     let hold_over_drain_hg_db = hold_over_drain
     let tone_gain_hg_db = tone_gain
+    let out_hg_dbm = out_dbm
+    let im3_hg_dbm = im3_dbm
     print iip3_hg_dbm iip3_hg_low_dbm iip3_hg_high_dbm iip3_hold_hg_dbm iip3_drain_hg_dbm
     print c1_hg c1_phase_hg_deg hold_over_drain_hg_db tone_gain_hg_db
+    print out_hg_dbm im3_hg_dbm
     let iip3_gain_db = $iip3_hl - iip3
     print iip3_gain_db
   end

@@ -23,13 +23,13 @@ The plan was reviewed before design work by reviewers who read only the specific
      - An RF gain taken with the quad held on reads 2 to 11 dB below the switching quad.
      - The model takes the Gm stage's Thevenin source with the quad held off and commutates it by the harmonic sum.
      - ``model_agreement`` at three corners; a pytest in which a resistive source gives 2/pi.
-     - no, the model is pending
+     - yes: the model's Thevenin source sits at SP/SN with the switches off, and its gain is within 0.41, 0.73 and 0.24 dB of the transient at tt, ss_cold and ff_hot (``signoff sim ... model``, extracted); the 2/pi case passes
    * - R3
      - high
      - A DC fit of the IF amplifier sees only its own loads, since the 1 kohm is AC-coupled, so its gain reads 2 to 4 dB high.
      - Fit the pair's drain currents and apply the load impedance at 20 MHz from an .ac with the bench load.
      - ``model_agreement``; ``ifamp_op`` gives the .ac gain into the bench load.
-     - partly (``ifamp_op``)
+     - yes: the model fits the IF amplifier's output currents against both gates and both outputs and applies the 20 MHz impedances of an .ac with the bench load
    * - R4
      - high
      - The bench balun gives +0.2 to +1.1 dB and about -9.3 dB of S11 on its own, so a 2gm 30% off misses -8 dB.
@@ -41,13 +41,13 @@ The plan was reviewed before design work by reviewers who read only the specific
      - An NMOS aux adds its g2 to the main pair's, and a weak-inversion aux cannot follow the main pair's g3 as it changes sign over corners.
      - PMOS aux pair sourcing current into DP/DN; aux bias chosen from DC fits at three corners.
      - The DC-fit residual table in the design notes (``make dc-fit``); ``iip3_hl`` at three corners.
-     - the table, yes; it shows no null for the landed aux at any corner, so the bias scheme waits for the redesign; ``iip3_hl`` is pending with the model
+     - the table, yes; it shows no null for the landed aux at any corner, and the redesign found none either (R19); ``iip3_hl`` is met by the model at +5.69, +3.13 and +7.35 dBm
    * - R6
      - high
      - At the drain node the aux's g2 acting on the second-order drain swing is as large as its g3, so a model with only 8g3 - c1^3 g3c shows a null the transistors lack.
      - The model solves the drain node with every third-order cross term; a transistor two-tone record in both modes calibrates it.
      - ``two_tone`` in both modes at three corners against the model; ``iip3_gain``.
-     - partly: ``two_tone`` runs in CI; the DC fit shows the aux's g2 cross term as large as the main pair's cubic term at tt; the model is pending
+     - yes: the model keeps every cross term and the second-order feedback; it prints the shift of the improvement for aux current 10% off (at most 0.05 dB, because this aux is too weak to matter); the swept two-tone record is set beside the model's lines; ``iip3_gain`` is unmet (-0.08 dB, model) and listed
    * - R7
      - high
      - A PMOS IF pair at ss_cold leaves under 0.2 V for its tail, and a 0.5 V quad channel lifts the LO gate past VDD + 0.1 V.
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who read only the specific
      - The IF amplifier's own offset and the common-mode IM2 of both pairs set IIP2, and neither is in a model fed only by switch and load mismatch.
      - The IIP2 model takes each sample's IF amplifier fit and common-mode transfer; the IF pair is sized for an offset sigma of at most 2.9 mV.
      - ``iip2`` with its terms.
-     - no, pending
+     - yes: worst of 20 samples +42.0 dBm (model, extracted fits), set by the IF amplifier's term in the sample with the largest offset
    * - S1
      - high
      - With the quad running, DP/DN carry the commutated IF voltage, so an aux sized for 8g3 = c1^3 g3c with the quad off cancels only about 40% of the main pair's IM3.
@@ -89,19 +89,19 @@ The plan was reviewed before design work by reviewers who read only the specific
      - IM2 read at 1 MHz is filtered by the IF coupling high-pass, so IIP2 reads high; the harmful product lands at the 20 MHz IF.
      - The IIP2 record uses tones 20 MHz apart (2.395 and 2.415 GHz) and the model's common-mode transfer at 20 MHz.
      - ``ifamp_op`` prints the gain at 1 MHz beside 20 MHz; ``iip2``.
-     - partly: the case holds (5.33 against 7.83 dB at tt, so 2.5 dB of a 1 MHz product is lost); ``iip2`` is pending
+     - yes: the case holds (5.33 against 7.83 dB at tt, so 2.5 dB of a 1 MHz product is lost); ``iip2`` uses 2.395 and 2.415 GHz
    * - S4
      - medium
      - A model IIP3 from the main, aux and IF pairs alone leaves out the quad's own third-order term.
      - The model fits switch current against gate and channel voltages at each corner and includes its cubic term in both modes.
      - ``two_tone`` prints the drains' and XP/XN's IIP3 at every corner; ``iip3_hl`` at three corners.
-     - partly: the running two-tone loses 0.4 dB of IIP3 from the drains to XP/XN at ss_cold and 2.8 dB at ff_hot, so the quad and hold nodes carry a share the model must keep; the model is pending
+     - yes: the model keeps each switch's g1, g2 and g3 along its gate waveform; the switches' cubic share is +13.7, +12.9 and +14.9 dBm at tt, ss_cold and ff_hot, 4 to 8 dB behind the Gm stage's (model)
    * - R11
      - high
      - LIN_EN improves the landed mixer's two-tone IIP3 by 0.1 to 0.7 dB, and forcing the aux bias anywhere moves it by under 1 dB.
      - The two-tone of the running mixer became the measure of the aux. The main pair's gate bias now follows the inputs' common mode (D1), which lifts HL IIP3 to +5.4 dBm or more. Three aux designs were tried on it; none gives a usable improvement.
      - ``two_tone`` rows ``iip3_tran_hl`` and ``iip3_tran_gain``; ``aux_sweep`` in the design notes; the three records in ``doc/attempts``.
-     - yes; ``iip3_tran_hl`` met (+5.6, +9.5, +7.6 dBm with gm and quad extracted); ``iip3_tran_gain`` unmet (0.11 dB at tt), pending with its best figure of 5.4 dB
+     - yes; ``iip3_tran_hl`` met (+4.98, +3.08 and +6.69 dBm with gm and quad extracted, tones at -15 dBm; the bench first read +9.5 dBm at ss_cold at -25 dBm, where its products sat near a component that grows with the tones); ``iip3_tran_gain`` unmet (0.11 dB at tt), pending with its best figure of 5.4 dB
    * - R12
      - high
      - The IF amplifier alone refers to 0.79 V of input IIP3 at ff_hot and limits the mixer there.
@@ -119,13 +119,13 @@ The plan was reviewed before design work by reviewers who read only the specific
      - With the quad held the Gm stage reads several dB better than running at ss_cold, and the switches' own IM3 is not separated.
      - The breakdown takes the drains from the running two-tone; the switches' overdrive was raised (R20); the model's switch fits come with the model.
      - ``two_tone`` prints drains, XP/XN and output; ``quad_two_tone`` isolates the quad and IF amplifier.
-     - partly: both run; the model's switch term is pending
+     - yes: both run, and the model separates the switches' share (S4); the model's HL IIP3 is within 0.70 dB of the transient at every corner
    * - R15
      - high
      - IIP2 read with tones 1 MHz apart lands at the IF coupling corner and reads high.
      - IIP2 uses tones 2.395 and 2.415 GHz.
      - ``iip2``.
-     - no, pending with the model
+     - yes: ``iip2`` at 20 samples
    * - R16
      - medium
      - A deck that includes only ``mixer.spice`` fails in a configuration of kind analog.
@@ -137,7 +137,7 @@ The plan was reviewed before design work by reviewers who read only the specific
      - The aux's IM3 carries the drain's phase, so a perfect aux leaves sin(phase) of the main pair's IM3.
      - Complex c1 with the quad running is printed; a phase-lead aux gate network was tried (attempt 3).
      - ``two_tone`` prints c1's magnitude and phase.
-     - yes: c1 lags by 9.3 to 10.4 degrees on the schematic and 14.1 to 17.0 degrees with gm and quad extracted, so the drain's time constant is 0.28 and 0.30 at tt and ss_cold, over the 0.25 asked. The phase is not what stops the aux here: the stage's IM3 lies 55 to 164 degrees off the drain axis (D1)
+     - yes: c1 lags by 9.3 to 10.4 degrees on the schematic and 14.1 to 17.0 degrees with gm and quad extracted, so the drain's time constant is 0.28 and 0.30 at tt and ss_cold, over the 0.25 asked. The phase is not what stops the aux here: the stage's IM3 lies 55 to 164 degrees off the drain axis (D1). The model solves the drain with the running quad and gives c1 of 2.67, 2.55 and 2.85 at -15.6, -17.9 and -13.8 degrees at tt, ss_cold and ff_hot, against 2.49, 2.23 and 2.76 at -14.9, -14.7 and -14.0 degrees on the transient at -15 dBm a tone
    * - R18
      - high
      - The quad and IF coupling were budgeted at -4.5 dB, but XP/XN sit 0.1 to 0.9 dB above the drains, so the IF amplifier sees 5 dB more than planned.

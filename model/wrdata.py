@@ -8,13 +8,15 @@ class WrdataError(ValueError):
     pass
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, skip=0):
     if not os.path.isfile(path):
         raise FileNotFoundError(f"{path}: no such wrdata file (did the deck run and write it?)")
 
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
+            if number <= skip:
+                continue
             fields = line.split()
             if not fields:
                 continue

@@ -1,0 +1,306 @@
+import numpy as np
+
+from model import polyfit
+from model.spice import deck, mixer_fixture, run, table
+
+F_LO = 2.42e9
+F_RF = 2.40e9
+F_SPACING = 1e6   # IIP3 tones
+F_IF = F_LO - F_RF
+HARMONICS = 11    # LO harmonics kept by the quad's conversion matrix
+
+# NODES
+# Top-level names of the nets that the model reads and forces. The drawn cells keep their
+# labels (g1, ga1, sp ...) through extraction.
+GM_SIDES = {
+    "p": dict(gate="xdut.xgm.g1", source="rfp", drain="xdut.dp", aux="xdut.xgm.ga1"),
+    "n": dict(gate="xdut.xgm.g2", source="rfn", drain="xdut.dn", aux="xdut.xgm.ga2"),
+}
+QUAD_NODES = dict(sp="xdut.xquad.sp", sn="xdut.xquad.sn", xp="xdut.xp", xn="xdut.xn")
+SWITCHES = {   # name: (RF-side node, gate, IF-side node)
+    "m1": ("sp", "xdut.xquad.ga1", "xp"),
+    "m2": ("sp", "xdut.xquad.gb1", "xn"),
+    "m3": ("sn", "xdut.xquad.gb2", "xp"),
+    "m4": ("sn", "xdut.xquad.ga2", "xn"),
+}
+IFAMP_NODES = dict(gatep="xdut.xifamp.gatep", gaten="xdut.xifamp.gaten", ifp="ifp", ifn="ifn")
+AC_NODES = dict(
+    sp="xdut.xquad.sp", sn="xdut.xquad.sn", xp="xdut.xp", xn="xdut.xn",
+    dp="xdut.dp", dn="xdut.dn", rfp="rfp", rfn="rfn",
+    g1="xdut.xgm.g1", g2="xdut.xgm.g2", ga1="xdut.xgm.ga1", ga2="xdut.xgm.ga2",
+    gatep="xdut.xifamp.gatep", gaten="xdut.xifamp.gaten",
+    ifp="ifp", ifn="ifn", outp="ifp_ac", outn="ifn_ac",
+)
+
+# FIT SPANS
+# Half spans of each swept net and points across it
+GM_SPAN = dict(gate=0.04, source=0.04, drain=0.08, aux=0.06)
+GM_POINTS = 9
+SWITCH_SPAN = 0.06
+SWITCH_GATE_STEP = 0.025
+IFAMP_SPAN = 0.15
+IFAMP_POINTS = 9
+IFAMP_DRAIN_SPAN = 0.04
+IFAMP_DRAIN_POINTS = 7
+FIT_DEGREE = 5
+
+
+def mixer_frequencies(f_rf=F_RF, f_lo=F_LO, harmonics=HARMONICS):
+    """|f_rf + n f_lo| for n = -harmonics .. harmonics: every frequency of the quad's
+    conversion matrix for a tone at f_rf."""
+    return [abs(f_rf + n * f_lo) for n in range(-harmonics, harmonics + 1)]
+
+
+def _vector(node):
+    return f"v({node})"
+
+
+def _sweep_values(span, points):
+    return np.linspace(-span, span, points)
+
+
+# OPERATING POINT
+
+def operating_point(corner, lin, tag):
+    nodes = {}
+    for side, names in GM_SIDES.items():
+        for role, node in names.items():
+            nodes[f"{role}_{side}"] = node
+    nodes.update(QUAD_NODES)
+    for name, (_, gate, _) in SWITCHES.items():
+        nodes[f"gate_{name}"] = gate
+    nodes.update(IFAMP_NODES)
+    lets = "\n".join(f"let {name} = {_vector(node)}" for name, node in nodes.items())
+    control = f"op\n{lets}\nwrdata op_{tag}.txt {' '.join(nodes)}\n"
+    run(corner, f"op_{tag}", deck(corner, f"Operating point, {tag}", mixer_fixture(lin, 0), control))
+    values = table(corner, f"op_{tag}.txt")
+    return {name: float(values[name][0]) for name in nodes}
+
+
+# DC FITS
+
+def _forcing(op):
+    """A source on every net that a fit moves, each at its operating-point voltage."""
+    lines = []
+    for side, names in GM_SIDES.items():
+        for role, node in names.items():
+            lines.append(f"VF{role}{side} {node} 0 dc {op[f'{role}_{side}']:.9g}")
+    for name in ("sp", "sn", "xp", "xn"):
+        lines.append(f"VF{name} {QUAD_NODES[name]} 0 dc {op[name]:.9g}")
+    for name, (_, gate, _) in SWITCHES.items():
+        lines.append(f"VFgate{name} {gate} 0 dc {op[f'gate_{name}']:.9g}")
+    for name, node in IFAMP_NODES.items():
+        lines.append(f"VFamp{name} {node} 0 dc {op[name]:.9g}")
+    return "\n* FORCED NETS\n" + "\n".join(lines) + "\n"
+
+
+def _dc(inner, inner_center, inner_span, inner_points, outer, outer_center, outer_span, outer_points):
+    inner_step = 2 * inner_span / (inner_points - 1)
+    outer_step = 2 * outer_span / (outer_points - 1)
+    return (f"dc {inner} {inner_center - inner_span:.9g} {inner_center + inner_span + inner_step / 2:.9g} "
+            f"{inner_step:.9g} {outer} {outer_center - outer_span:.9g} "
+            f"{outer_center + outer_span + outer_step / 2:.9g} {outer_step:.9g}")
+
+
+def dc_fits(corner, lin, tag, op, vdd):
+    """Taylor fits of every nonlinear device about the operating point, from DC sweeps of
+    the whole mixer with its nets forced. Currents are into each forcing source's net from
+    the circuit, which is what the circuit draws out of that net with a minus sign."""
+    lines = []
+
+    # MAIN DEVICES
+    # Gate and drain swept, source stepped: every third-order cross term of the three.
+    for side, names in GM_SIDES.items():
+        source = op[f"source_{side}"]
+        for step, offset in enumerate(_sweep_values(GM_SPAN["source"], GM_POINTS)):
+            lines.append(f"alter vfsource{side} dc = {source + offset:.9g}")
+            lines.append(_dc(f"vfgate{side}", op[f"gate_{side}"], GM_SPAN["gate"], GM_POINTS,
+                             f"vfdrain{side}", op[f"drain_{side}"], GM_SPAN["drain"], GM_POINTS))
+            lines.append(f"let gate = {_vector(names['gate'])}\nlet source = {_vector(names['source'])}\n"
+                         f"let drain = {_vector(names['drain'])}\nlet current = i(vfdrain{side})\n"
+                         f"wrdata main_{side}_{tag}_{step}.txt gate source drain current")
+        lines.append(f"alter vfsource{side} dc = {source:.9g}")
+
+        # AUX DEVICE, GATE AND DRAIN
+        lines.append(_dc(f"vfaux{side}", op[f"aux_{side}"], GM_SPAN["aux"], 13,
+                         f"vfdrain{side}", op[f"drain_{side}"], GM_SPAN["drain"], GM_POINTS))
+        lines.append(f"let aux = {_vector(names['aux'])}\nlet drain = {_vector(names['drain'])}\n"
+                     f"let current = i(vfdrain{side})\nwrdata aux_{side}_{tag}.txt aux drain current")
+
+    # SWITCHES
+    # Each gate over the whole LO swing and 0.1 V past both rails, its RF-side terminal swept
+    # about the channel level.
+    for name, (rf_node, gate, if_node) in SWITCHES.items():
+        top = vdd + 0.1
+        steps = int(round(top / SWITCH_GATE_STEP))
+        lines.append(f"dc vf{rf_node} {op[rf_node] - SWITCH_SPAN:.9g} {op[rf_node] + SWITCH_SPAN + 0.005:.9g} 0.01 "
+                     f"vfgate{name} {-0.1:.9g} {steps * SWITCH_GATE_STEP + SWITCH_GATE_STEP / 2:.9g} {SWITCH_GATE_STEP:.9g}")
+        lines.append(f"let gate = {_vector(gate)}\nlet channel = {_vector(QUAD_NODES[rf_node])}\n"
+                     f"let current = i(vf{if_node})\nwrdata switch_{name}_{tag}.txt gate channel current")
+        lines.append(f"alter vfgate{name} dc = {op[f'gate_{name}']:.9g}")
+
+    # IF AMPLIFIER PAIR
+    # Both gates swept, both outputs stepped: the outputs sit within about 60 mV of the pair's
+    # triode edge at ss_cold, so the drain terms count.
+    steps = _sweep_values(IFAMP_DRAIN_SPAN, IFAMP_DRAIN_POINTS)
+    for index_p, offset_p in enumerate(steps):
+        for index_n, offset_n in enumerate(steps):
+            lines.append(f"alter vfampifp dc = {op['ifp'] + offset_p:.9g}")
+            lines.append(f"alter vfampifn dc = {op['ifn'] + offset_n:.9g}")
+            lines.append(_dc("vfampgatep", op["gatep"], IFAMP_SPAN, IFAMP_POINTS,
+                             "vfampgaten", op["gaten"], IFAMP_SPAN, IFAMP_POINTS))
+            lines.append(f"let gatep = {_vector(IFAMP_NODES['gatep'])}\nlet gaten = {_vector(IFAMP_NODES['gaten'])}\n"
+                         f"let outp = v(ifp)\nlet outn = v(ifn)\n"
+                         f"let currentp = i(vfampifp)\nlet currentn = i(vfampifn)\n"
+                         f"wrdata ifamp_{tag}_{index_p}_{index_n}.txt gatep gaten outp outn currentp currentn")
+    lines.append(f"alter vfampifp dc = {op['ifp']:.9g}")
+    lines.append(f"alter vfampifn dc = {op['ifn']:.9g}")
+
+    run(corner, f"fit_{tag}", deck(corner, f"DC fits, {tag}", mixer_fixture(lin, 0) + _forcing(op),
+                                   "\n".join(lines) + "\n"))
+    return read_fits(corner, tag, op)
+
+
+def read_fits(corner, tag, op):
+    fits = {}
+    for side in GM_SIDES:
+        rows = [table(corner, f"main_{side}_{tag}_{step}.txt") for step in range(GM_POINTS)]
+        gate = np.concatenate([row["gate"] for row in rows]) - op[f"gate_{side}"]
+        source = np.concatenate([row["source"] for row in rows]) - op[f"source_{side}"]
+        drain = np.concatenate([row["drain"] for row in rows]) - op[f"drain_{side}"]
+        # current drawn out of the drain node by the devices on it
+        drawn = -np.concatenate([row["current"] for row in rows])
+        fits[f"main_{side}"] = polyfit.fit(np.column_stack([gate, source, drain]), drawn, FIT_DEGREE)
+
+        rows = table(corner, f"aux_{side}_{tag}.txt")
+        aux = rows["aux"] - op[f"aux_{side}"]
+        drain = rows["drain"] - op[f"drain_{side}"]
+        fits[f"aux_{side}"] = polyfit.fit(np.column_stack([aux, drain]), -rows["current"], FIT_DEGREE)
+
+    for name, (rf_node, _, _) in SWITCHES.items():
+        rows = table(corner, f"switch_{name}_{tag}.txt")
+        gates = np.round(rows["gate"] / SWITCH_GATE_STEP) * SWITCH_GATE_STEP
+        levels = np.unique(gates)
+        coefficients = []
+        for level in levels:
+            chosen = gates == level
+            swing = rows["channel"][chosen] - op[rf_node]
+            # current through the switch from its RF side into the IF net's forcing source
+            current = rows["current"][chosen]
+            coefficients.append(np.polynomial.polynomial.polyfit(swing, current, FIT_DEGREE))
+        fits[f"switch_{name}"] = (levels, np.array(coefficients))
+
+    tables = [table(corner, f"ifamp_{tag}_{index_p}_{index_n}.txt")
+              for index_p in range(IFAMP_DRAIN_POINTS) for index_n in range(IFAMP_DRAIN_POINTS)]
+    rows = {name: np.concatenate([rows[name] for rows in tables]) for name in tables[0]}
+    points = np.column_stack([rows["gatep"] - op["gatep"], rows["gaten"] - op["gaten"],
+                              rows["outp"] - op["ifp"], rows["outn"] - op["ifn"]])
+    # currents drawn out of IFN and IFP by the pair, its loads and bleed, against
+    # (GATEP, GATEN, IFP, IFN); the GATEP device drains into IFN
+    fits["ifamp_n"] = polyfit.fit(points, -rows["currentn"], FIT_DEGREE)
+    fits["ifamp_p"] = polyfit.fit(points, -rows["currentp"], FIT_DEGREE)
+    return fits
+
+
+# SMALL-SIGNAL RESPONSES
+
+INJECTIONS = {   # name: element lines, current of 1 A into or between nets
+    "rf": None,
+    "sp": ["IJsp 0 {sp} dc 0 ac 0"],
+    "sn": ["IJsn 0 {sn} dc 0 ac 0"],
+    "xp": ["IJxp 0 {xp} dc 0 ac 0"],
+    "xn": ["IJxn 0 {xn} dc 0 ac 0"],
+    "mainp": ["IJmainp {dp} {rfp} dc 0 ac 0"],
+    "mainn": ["IJmainn {dn} {rfn} dc 0 ac 0"],
+    "drainp": ["IJdrainp 0 {dp} dc 0 ac 0"],
+    "drainn": ["IJdrainn 0 {dn} dc 0 ac 0"],
+    "ifp": ["IJifp 0 {ifp} dc 0 ac 0"],
+    "ifn": ["IJifn 0 {ifn} dc 0 ac 0"],
+    "cmmain": ["IJcmmainp {dp} {rfp} dc 0 ac 0", "IJcmmainn {dn} {rfn} dc 0 ac 0"],
+    "cmdrain": ["IJcmdrainp 0 {dp} dc 0 ac 0", "IJcmdrainn 0 {dn} dc 0 ac 0"],
+}
+
+
+def responses(corner, lin, hold, tag, plan, quad_off):
+    """Node phasors for 1 A of each injection (1 V open-circuit at the port for "rf"),
+    at each frequency of plan = {injection: [frequencies]}. With quad_off the quad's gate
+    bias nets are forced to VSS, which holds every switch off with nothing else changed."""
+    elements = []
+    for name in plan:
+        for line in INJECTIONS[name] or []:
+            elements.append(line.format(**AC_NODES))
+    if quad_off:
+        elements += ["VQOFFA xdut.vgqa 0 0", "VQOFFB xdut.vgqb 0 0"]
+    body = mixer_fixture(lin, hold) + "\n* INJECTIONS\n" + "\n".join(elements) + "\n"
+
+    lets = "\n".join(f"let {name}_re = real(v({node}))\nlet {name}_im = imag(v({node}))"
+                     for name, node in AC_NODES.items())
+    columns = " ".join(f"{name}_re {name}_im" for name in AC_NODES)
+    lines = ["op"]
+    for name, frequencies in plan.items():
+        sources = ["vrf"] if name == "rf" else [line.split()[0].lower() for line in INJECTIONS[name]]
+        lines += [f"alter @{source}[acmag] = 1" for source in sources]
+        for index, frequency in enumerate(frequencies):
+            lines.append(f"ac lin 1 {frequency:.9g} {frequency:.9g}\n{lets}\n"
+                         f"wrdata ac_{tag}_{name}_{index}.txt {columns}")
+        lines += [f"alter @{source}[acmag] = 0" for source in sources]
+    run(corner, f"ac_{tag}", deck(corner, f"Small-signal responses, {tag}", body, "\n".join(lines) + "\n"))
+
+    result = {}
+    for name, frequencies in plan.items():
+        for index, frequency in enumerate(frequencies):
+            values = table(corner, f"ac_{tag}_{name}_{index}.txt")
+            result[(name, frequency)] = {node: complex(values[f"{node}_re"][0], values[f"{node}_im"][0])
+                                         for node in AC_NODES}
+    return result
+
+
+# LO DRIVE AT THE SWITCHES
+
+LO_SETTLE = 200e-9
+LO_PERIODS = 121   # 50 ns at 2.42 GHz
+LO_SAMPLES = 256
+
+
+def lo_drive(corner, tag):
+    """Gate and channel waveforms of the switches over one LO period, averaged over the last
+    121 periods of a run with the LO alone (HL, RF idle)."""
+    stop = LO_SETTLE + LO_PERIODS / F_LO
+    nodes = {name: gate for name, (_, gate, _) in SWITCHES.items()}
+    nodes.update({name: QUAD_NODES[name] for name in ("sp", "sn", "xp", "xn")})
+    saves = " ".join(_vector(node) for node in nodes.values())
+    lets = "\n".join(f"let {name} = {_vector(node)}" for name, node in nodes.items())
+    control = (f"tran 2p {stop:.9g} {LO_SETTLE:.9g} 2p\nlinearize {saves}\n{lets}\n"
+               f"wrdata lo_{tag}.txt {' '.join(nodes)}\n")
+    body = mixer_fixture(1, 0, lo_on=True) + f"\n.save {saves}\n"
+    run(corner, f"lo_{tag}", deck(corner, f"LO drive at the quad, {tag}", body, control))
+    rows = table(corner, f"lo_{tag}.txt")
+    time = rows["time"] if "time" in rows else next(iter(rows.values()))
+    phase = ((time - LO_SETTLE) * F_LO) % 1.0
+    bins = np.minimum((phase * LO_SAMPLES).astype(int), LO_SAMPLES - 1)
+    drive = {}
+    for name in nodes:
+        total = np.bincount(bins, weights=rows[name], minlength=LO_SAMPLES)
+        count = np.bincount(bins, minlength=LO_SAMPLES)
+        if np.any(count == 0):
+            raise ValueError(f"lo_{tag}.txt: too few time points to fill one LO period")
+        drive[name] = total / count
+    return drive
+
+
+# NOISE DENSITIES
+
+def noise_densities(corner, lin, tag, output, frequencies, hold, quad_off):
+    """Output noise density (V^2/Hz) of a differential output (a pair of nets) at each frequency."""
+    body = mixer_fixture(lin, hold)
+    if quad_off:
+        body += "VQOFFA xdut.vgqa 0 0\nVQOFFB xdut.vgqb 0 0\n"
+    positive, negative = output
+    lines = ["op", "alter @vrf[acmag] = 1"]
+    for index, frequency in enumerate(frequencies):
+        lines.append(f"noise v({positive}, {negative}) vrf lin 1 {frequency:.9g} {frequency:.9g}\n"
+                     f"let density = onoise_spectrum^2\n"
+                     f"wrdata noise_{tag}_{index}.txt density")
+    run(corner, f"noise_{tag}", deck(corner, f"Noise densities, {tag}", body, "\n".join(lines) + "\n"))
+    return {frequency: float(table(corner, f"noise_{tag}_{index}.txt")["density"][0])
+            for index, frequency in enumerate(frequencies)}

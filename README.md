@@ -44,36 +44,32 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 
 ## Results
 
-Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). The figures come from `signoff run` on the three configurations in `signoff/` (CI), or from `signoff sim` of the bench named where the run was a design run. In `mixer.toml` the drawn cells gm and quad are extracted (capacitance only) and the other blocks are schematic; `gm.toml` and `quad.toml` each extract their own cell. The full datasheet is not written yet.
+The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes, with the model's stage breakdown, the IIP2 of each mismatch sample, the noise estimate, the plots and the layout. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). Transistor figures come from `signoff run` on the three configurations in `signoff/` (CI); in `mixer.toml` the drawn cells gm and quad are extracted (capacitance only) and the other blocks are schematic. Model figures come from the command benches `model` and `iip2` of `mixer.toml`, which simulate the same netlist.
 
-| Row | Limit | tt | ss_cold | ff_hot | Configuration, bench |
+| Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
-| Conversion gain, HL | at least 10 dB | 13.44 | 13.42 | 13.24 | mixer, `conv_gain` |
-| S11, 0.8 to 2.5 GHz, quad held | at most -8 dB | -10.35 | -9.58 | -11.17 | mixer, `s11` |
-| S11 with gm extracted | at most -8 dB | -10.35 | -9.58 | -11.17 | gm, `s11` |
-| Conversion gain with quad extracted | at least 10 dB | 13.91 | 14.00 | 13.61 | quad, `conv_gain` |
-| Spread of the LO over the four quad gates | at most 2 % | 0.31 | 0.30 | 0.36 | quad, `conv_gain` |
-| Supply power, HL / HG | at most 20 mW | 13.91 / 13.85 | | | mixer, `power` |
-| Start-up, iref_ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | mixer, `startup` |
-| LO duty at a quad gate | 40 to 60 % | 50.8 | 50.6 | 50.6 | mixer, `startup` |
-| Beta-multiplier loop gain | at most -2 dB | -4.35 | -4.79 | -3.92 | mixer, `stability` |
-| LO self-bias phase margin | at least 45 deg | 87.7 | 83.1 | 91.5 | mixer, `stability` |
-| Switch held on / off, Vgs - Vth | at least 0.5 / at most -0.3 V | 0.88 / -0.92 | 0.72 / -0.99 | 1.04 / -0.86 | mixer, `s11` |
-| Main current over eleven replicas | 0.9 to 1.1 | 1.03 | 1.01 | 1.09 | mixer, `s11` |
-| IF amplifier headroom | at least 50 mV | 96.7 | 60.2 | 138.9 | mixer, `ifamp_op` |
-| IF amplifier gain at 20 MHz | at least 7 dB | **5.67** | **5.01** | **6.20** | mixer, `ifamp_op`, unmet |
-| IIP3, HL, two-tone transient | at least -2 dBm | +5.63 | +9.50 | +7.57 | mixer, `two_tone` |
-| IIP3, HG, two-tone transient | | +5.53 | +8.81 | +7.01 | mixer, `two_tone` |
-| IIP3 improvement from LIN_EN, two-tone | at least 4 dB | **0.11** | | | mixer, `two_tone`, unmet |
-| IF output offset, worst of 20 samples | at most 56 mV | **79.9** | | | mixer, `mismatch`, unmet |
-| LO duty error at a quad gate, worst of 20 samples | at most 10 % | 2.14 | | | mixer, `mismatch` |
-| IIP3 (model), IIP3 improvement (model), IIP2, model agreement | | not built | | | |
+| Conversion gain, HL | at least 10 dB | 13.44 | 13.42 | 13.24 | extracted, `conv_gain` |
+| S11, 0.8 to 2.5 GHz, quad held | at most -8 dB | -10.35 | -9.58 | -11.17 | extracted, `s11` |
+| IIP3, HL | at least -2 dBm | +5.69 | +3.13 | +7.35 | model, `model` |
+| IIP3 improvement from LIN_EN | at least 4 dB | **-0.08** | | | model, `model`, unmet |
+| IIP2, HL, worst of 20 samples | at least +35 dBm | +42.0 | | | model, `iip2` |
+| Supply power, HL / HG | at most 20 mW | 13.91 / 13.85 | | | extracted, `power` |
+| Model gain against the transient | at most 1.0 dB | 0.41 | 0.73 | 0.24 | model, `model` |
+| Model IIP3 against the transient | at most 1.5 dB | 0.70 | 0.05 | 0.66 | model, `model` |
+| IIP3, HL, two-tone transient at -15 dBm a tone | at least -2 dBm | +4.98 | +3.08 | +6.69 | extracted, `two_tone` |
+| IIP3 improvement, two-tone transient | at least 4 dB | **0.11** | | | extracted, `two_tone`, unmet |
+| IF amplifier gain at 20 MHz | at least 7 dB | **5.67** | **5.01** | **6.20** | schematic ifamp, `ifamp_op`, unmet |
+| IF output offset, worst of 20 samples | at most 56 mV | **79.9** | | | extracted, `mismatch`, unmet |
+| DSB noise figure estimate (stretch) | at most 10 dB | **18.6** | | | model, `model`, unmet |
+| IIP2, worst of 20 samples (stretch) | at least +45 dBm | **+42.0** | | | model, `iip2`, unmet |
 
-HL IIP3 now clears -2 dBm by 7.6 dB or more at every corner, but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The IF amplifier's gain row and the IF output offset over mismatch are also unmet. Each unmet row stands in `signoff/pending` with its figure, beside the parts not built yet (the model, the records and the datasheet), so `signoff run` on `mixer.toml` ends SIGNOFF OPEN; `gm.toml` and `quad.toml` end SIGNOFF PASS. The project's review table is `doc/design_review.rst`.
+The other rows (start-up, stability, switch overdrive, main current, IF amplifier headroom, LO duty over mismatch, and the rows of `gm.toml` and `quad.toml`) are met at every corner and listed in the datasheet.
+
+HL IIP3 clears -2 dBm by 5 dB or more at every corner in the model and on the transistors, but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The model agrees with the transistors' gain within 0.73 dB and with their HL IIP3 within 0.70 dB at every corner. Each unmet row stands in `signoff/pending` with its figure, so `signoff run` on `mixer.toml` ends SIGNOFF OPEN; `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing. The project's review table is `doc/design_review.rst`.
 
 ## Running it
 
-The project needs ngspice, Magic, make, patch, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed with the machine image (`signoff help`), which also runs KLayout and Netgen for DRC and LVS. `.ci/run` installs what is missing and then runs the test command. On a fresh machine:
+The project needs ngspice, Magic, make, patch, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed with the machine image (`signoff help`), which also runs KLayout and Netgen for DRC and LVS. The record plots also need matplotlib, which CI does not use. `.ci/run` installs what is missing and then runs the test command. On a fresh machine:
 
 ```
 bash .ci/run        # installs what is missing, then runs the tests: make check
@@ -82,11 +78,15 @@ make conv-gain      # the main job: conversion gain of the whole mixer at tt
 
 `make check` runs the pytest cases of `model/`, draws gm and quad (`make layout`, into `build/layout/`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-Design runs that no row reads:
+Records and design runs that CI does not make:
 
 | Command | What it gives |
 |---|---|
-| `make two-tone` | the two-tone bench at the three corners |
+| `make model` | the model bench at the three corners, into `build/model` |
+| `make two-tone` | the two-tone bench swept from -35 to -10 dBm a tone at the three corners, into `build/records/two_tone` |
+| `make band` | the two-tone bench at RF of 0.8 to 2.4 GHz with the LO 20 MHz above, tt, into `build/records/band` |
+| `make s11-record` | the S11 curves at the three corners, into `build/records/s11` |
+| `make records` | after the four above, `records/two_tone.csv`, `records/band.csv`, `doc/two_tone.png`, `doc/band.png` and `doc/s11.png` |
 | `make dc-fit` | the DC-fit residual table of the landed circuit |
 | `make layout-png` | `doc/gm_layout.png` and `doc/quad_layout.png` |
 | `signoff sim signoff/mixer.toml aux_sweep --corner tt,ss_cold,ff_hot` | HL IIP3 with the aux bias forced about where `bias` puts it |
@@ -94,10 +94,14 @@ Design runs that no row reads:
 | `signoff sim signoff/mixer.toml lobuf --corner tt` | the LO buffer alone |
 | `signoff sim signoff/design/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high` | a bench at the crossings of the supply, temperature and passive ranges |
 
+`signoff sim` exits with an error on `make two-tone` and `make band` even when every run finishes, because it judges the unmet `iip3_tran_gain` row.
+
 CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` on the 8-core development machine, with the landed schematic unless marked:
 
 | Bench | CPU time |
 |---|---|
+| model, gm and quad extracted | 12.2 min |
+| iip2, 2 samples, gm and quad extracted | 6.0 min in all, 3.0 min a sample |
 | two_tone | 11.5 min |
 | mismatch, 20 samples, gm and quad extracted, 200 ns transient | 28 min in all, 84 s a sample |
 | startup | 63 s |

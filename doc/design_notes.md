@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep what we measured while designing, each design failure with its cause and fix, and the runs that made every figure. Each figure says whether it comes from the schematic or from the extracted layout of gm and quad. The sections on the landed circuit describe the first schematic and are kept as they were measured.
+These notes keep what we measured while designing, each design failure with its cause and fix, and the runs that made every figure. Each figure says whether it comes from the schematic, from the extracted layout of gm and quad, or from the model. The sections on the landed circuit describe the first schematic and are kept as they were measured.
 
 ## Linearisation redesign
 
@@ -39,7 +39,7 @@ Run: `signoff sim signoff/mixer.toml two_tone --corner tt,ss_cold,ff_hot`, schem
 | Gain of one tone (dB) | 13.67 | 14.27 | 13.49 | 13.93 | 13.61 | 14.37 |
 
 - At tt the back end limits. Taken apart by adding IM3 powers, the quad refers to about +10.4 dBm at the port and the IF amplifier to about +11.5 dBm, so the back end together is about +7.9 dBm, as budgeted.
-- At ss_cold the drains limit (+4.2 dBm), and the output reads 3 dB better than the drains, so the back end's IM3 partly cancels the Gm stage's there. We do not rely on it: the drains alone stay 6.2 dB above the HL limit there (4.6 dB extracted).
+- At ss_cold the drains limit (+4.2 dBm), and the output reads 3 dB better than the drains at this level (-25 dBm a tone). With gm and quad extracted the same reading at ss_cold proved to be an artefact of the level (see Two-tone level), and this one was not run again at -15 dBm.
 - At ff_hot the Gm stage is far from limiting (+18.5 dBm) and the back end sets the figure.
 - HL IIP3 is +5.4 to +7.4 dBm at the three corners, against +2.1, -1.1 and +4.4 dBm for the landed circuit. The gain lost to moving gain out of the IF amplifier is 1.6 dB at tt.
 
@@ -54,7 +54,7 @@ The same run with gm and quad extracted (`signoff sim signoff/mixer.toml two_ton
 | c1, phase (deg) | -15.6 | -16.0 | -16.6 | -16.9 | -14.1 | -14.6 |
 | Gain of one tone (dB) | 13.14 | 13.66 | 12.91 | 13.29 | 13.17 | 13.85 |
 
-The drawn core adds 4 to 6 degrees of drain lag. At tt and ss_cold the drain's time constant, omega C_d abs(c1)/(2 g1) = tan of the lag, is 0.28 and 0.30, over the 0.25 that the review of the revised plan asks (R17), and 0.25 at ff_hot. It does not decide the aux here, which fails for the reasons above, but any later aux must win those degrees back. At ss_cold the output again reads well above the drains (+9.5 against +2.6 dBm), so the back end's IM3 partly cancels the Gm stage's there.
+The drawn core adds 4 to 6 degrees of drain lag. At tt and ss_cold the drain's time constant, omega C_d abs(c1)/(2 g1) = tan of the lag, is 0.28 and 0.30, over the 0.25 that the review of the revised plan asks (R17), and 0.25 at ff_hot. It does not decide the aux here, which fails for the reasons above, but any later aux must win those degrees back. These runs read IIP3 at -25 dBm a tone. At ss_cold that level puts the products on a component that grows with the tones (see Two-tone level below), so the ss_cold columns of this table are not a valid IIP3; at -15 dBm the extracted mixer reads +3.08 dBm HL with the drains at +5.03 dBm, and the earlier reading that the back end cancels the Gm stage's IM3 there does not hold.
 
 ### Aux sweep
 
@@ -125,7 +125,9 @@ Run: `signoff sim signoff/mixer.toml mismatch --corner tt --samples 20`, 20 fixe
 | IF output offset, magnitude (mV) | 0.0 | 0.04 / 55.96 | 1.27 / 79.92 | 56 |
 | Worse LO duty error (%) | 1.2 | 0.54 / 2.17 | 1.09 / 2.14 | 10 |
 
-The offset limit comes from the IIP2 budget: 6.3 mV at the IF amplifier's input for the worst of 20 samples, times its DC gain of 8.9 (a design run that forced the pair's gates 1 mV apart at tt). The output offset's sigma is 24 to 31 mV over the two runs, 2.6 to 3.5 mV at the input against the 2.9 mV budgeted, because the loads and the bleed add to the input pair's own 1.8 mV. The first run met the limit by 0.1 mV and the second misses it at 79.9 mV, so the row stands unmet in `signoff/pending`. The budget gives no duty figure, so the duty row holds the LO window of 40 to 60 %; the nominal error of 1.2 % is the buffer's own. The IIP2 itself waits for the model.
+The offset limit comes from the IIP2 budget: 6.3 mV at the IF amplifier's input for the worst of 20 samples, times its DC gain of 8.9 (a design run that forced the pair's gates 1 mV apart at tt). The output offset's sigma is 24 to 31 mV over the two runs, 2.6 to 3.5 mV at the input against the 2.9 mV budgeted, because the loads and the bleed add to the input pair's own 1.8 mV. The first run met the limit by 0.1 mV and the second misses it at 79.9 mV, so the row stands unmet in `signoff/pending`. The budget gives no duty figure, so the duty row holds the LO window of 40 to 60 %; the nominal error of 1.2 % is the buffer's own.
+
+The model's IIP2 over the same 20 seeds (`signoff sim signoff/mixer.toml iip2 --corner tt --samples 20`, gm and quad extracted) is +42.0 dBm in the worst sample, which is sample 17, the one with the 79.9 mV offset. Its IF amplifier term alone reads +41.9 dBm. The offset row's budget of 6.3 mV at the input came from the IF amplifier's offset term alone at +35 dBm, so the IIP2 row is met with 7 dB to spare while the offset row is missed. The offset row stays, because it is our own bound on the IF amplifier's matching, and its miss stands in `signoff/pending`.
 
 ### Layout
 
@@ -134,6 +136,50 @@ gm and quad are drawn by `layout/gm.tcl` and `layout/quad.tcl` with the kit's de
 - gm is 91.8 by 50.6 um. The main pair is one row of twenty one-finger units: a dummy, XMR1, four ABBA groups of XM1 and XM2, XMR2 and a dummy, so the replicas are the same unit as a main finger. The aux pair is a row of six units (dummy, ABBA, dummy). Every capacitor, load and bias resistor has its mirror image across the cell's axis. Extracted wiring is 396 fF (`signoff run signoff/gm.toml`, figure gm.wiring_fF).
 - quad is 117.7 by 52.0 um. The switches are two rows of one-finger units, the lower row the upper one turned end for end, so all four switches share the array's centre. The gate tracks run GA1, GB1, GB2, GA2 beside a grounded track, so both LO phases see the same stub length, and the RF and LO coupling caps are mirrored. Extracted wiring is 533 fF (`signoff run signoff/quad.toml`). In the same extraction, phase A couples 1.32 fF to SP and SN, phase B 1.40 fF. GB1 and GB2 each couple 0.68 fF to their drain through a metal4 riser, which GA1 and GA2 do not.
 - A planted fault, `tests/faults/quad_gate_strap.patch`, draws GA1's gate strap longer than its three mirror images. DRC and LVS pass it, and the row `quad_gate_balance` of `quad.toml` (spread of the LO over the four gates, at most 2 %) catches it.
+
+## Model
+
+The model (`model/`, run as the command benches `model` and `iip2` of `signoff/mixer.toml`) takes every input from simulations of the same netlist that the transistor benches use at the corner, so gm and quad are extracted and the other blocks are schematic. Its figures are small-signal: every product is carried to the first order in which it appears.
+
+- **Fits.** One operating point of the whole mixer (LO and RF idle), then DC sweeps of the whole mixer with a source on every net that a fit moves, each held at its operating-point voltage. The main device's drain-node current is fitted against gate, source and drain together (every cross term to order 5), the aux's against its gate and drain, each switch's against its channel at gate levels 25 mV apart from -0.1 V to VDD + 0.1 V, and the IF amplifier's two output currents against both gates and both outputs. Because the mixer's own devices are fitted, each mismatch sample carries its own draws into the fits.
+- **Linear network.** .ac runs with one injected current at a time. The Gm stage is a Thevenin source at SP/SN, the switches' side of the quad's coupling capacitors, with the quad's gate bias nets forced to VSS so that every switch is off (R2). Its 2x2 impedance is taken at f_RF + n f_LO for n from -11 to 11, which covers the sidebands of f_LO, 3 f_LO and 5 f_LO and beyond. The IF side's 2x2 impedance at XP/XN, the IF amplifier's transfer to its gates, outputs and the bench load, and the response of every Gm-stage net to currents injected at the drains and across the main devices come from the same runs (R3). Common-mode responses at the tone spacing and at 2 f come from a run with LO_HOLD asserted, where one switch of each side conducts, as one always does when the quad runs.
+- **Quad.** The LO waveform at each switch gate comes from a transient of the mixer with the LO alone (200 ns to settle, then 121 LO periods averaged into one). Each switch's conductance and its second- and third-order coefficients follow that waveform, and the quad is solved as a periodically time-varying network in the harmonic domain, keeping 23 LO harmonics. For a resistive source and ideal switches this reduces to 2/pi (a pytest case). The solution gives the running drain voltage, so c1 comes out complex with the quad attached (R17).
+- **IM3.** The Gm stage's third-order currents come from the fits evaluated with the running node phasors, including the second-order products fed back through the common-mode responses at the spacing and at 2 f (R6). They enter the quad as a Thevenin source at SP/SN. The switches' cubic terms, the switches' g2 acting on the Gm stage's common-mode second-order voltage, and the IF amplifier's cubic terms add as currents in the same solution, so the four shares combine with their phases.
+- **IIP2** (`iip2`, one mismatch sample a run) uses tones at 2.395 and 2.415 GHz, so IM2 falls at 20 MHz (R15). Its terms are the Gm stage's second-order currents carried through the quad, the switches' g2 on the product of the two tones, and the IF amplifier's second-order terms on the two IF tones, which include its offset acting on its cubic term (R10). They add as phasors. The bench also prints the common-mode to differential transfer at 20 MHz and the IF output offset.
+- **Noise.** .noise with the switches off gives the Thevenin noise density at SP/SN at every sideband, which the quad's solution converts to the output; .noise at 20 MHz with LO_HOLD asserted gives the back end's output noise. The source is the port's 50 ohm in both sidebands of f_LO. ngspice has no periodic noise analysis, so this is an estimate.
+
+A CPU minute or two of each model run goes to the fits, .ac and .noise runs and the LO transient; the rest is the bench's own two-tone transient, a copy of the `two_tone` deck in HL alone, against which the model's gain and IIP3 are compared.
+
+### Model against the transistors
+
+Run: `make model`, which is `signoff sim signoff/mixer.toml model --corner tt,ss_cold,ff_hot --out build/model`, gm and quad extracted. The transient is the bench's own copy of the `two_tone` deck in HL (tones 1 MHz apart at -15 dBm each, window from 800 ns). The drains and c1 of the transient come from the swept record below at the same level.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| HL IIP3, model / transient (dBm) | +5.69 / +4.98 | +3.13 / +3.08 | +7.35 / +6.69 |
+| HL gain, model / one tone of the transient (dB) | 13.35 / 12.93 | 13.32 / 12.59 | 13.27 / 13.02 |
+| Drains' IIP3, model / transient (dBm) | +8.43 / +7.13 | +4.80 / +5.03 | +12.37 / +11.42 |
+| Running c1, model / transient | 2.67 at -15.6 deg / 2.49 at -14.9 deg | 2.55 at -17.9 deg / 2.23 at -14.7 deg | 2.85 at -13.8 deg / 2.76 at -14.0 deg |
+| HL IIP3 minus HG IIP3, model / transient (dB) | -0.08 / +0.11 | -0.42 / -0.27 | +0.39 / +0.59 |
+
+- HL IIP3 agrees within 0.71 dB at every corner (`iip3_error`, 1.5 dB) and the gain within 0.73 dB (`model_agreement`, 1 dB). The model reads high in both at every corner. At -15 dBm a tone the transistors already compress a little: their IIP3 at tt falls from +5.63 to +4.98 dBm and their gain by 0.2 dB between -25 and -15 dBm (swept record below), which accounts for much of the gap at tt and ff_hot.
+- The shares that the model finds (stage breakdown in the datasheet) put the Gm stage first at every corner and the IF amplifier second, with the switches' own cubic terms 4 to 8 dB behind the Gm stage. The drains agree within 1.3 dB at every corner.
+- The improvement from LIN_EN is -0.42 to +0.39 dB in the model and -0.27 to +0.59 dB on the transistors. A change of 10% in the aux current moves it by at most 0.05 dB (R6), because the aux is far too weak to matter, so the model shows no null that the transistors lack.
+
+### Two-tone level
+
+Run: `make two-tone`, which sweeps the `two_tone` bench from -35 to -10 dBm a tone at the three corners (gm and quad extracted; `records/two_tone.csv`, `doc/two_tone.png`). The bench first read IIP3 at -25 dBm a tone.
+
+| HL / HG IIP3 (dBm) at a tone of | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| -35 dBm | +0.39 / +0.39 | -6.95 / -7.03 | +0.10 / +0.00 |
+| -30 dBm | +5.18 / +5.17 | -1.01 / -1.20 | +5.94 / +5.68 |
+| -25 dBm | +5.63 / +5.53 | +9.50 / +8.81 | +7.57 / +7.01 |
+| -20 dBm | +5.30 / +5.19 | +3.98 / +4.40 | +7.23 / +6.65 |
+| -15 dBm | +4.98 / +4.88 | +3.08 / +3.35 | +6.69 / +6.10 |
+| -10 dBm | +4.57 / +4.26 | +3.59 / +3.53 | +5.18 / +4.36 |
+
+Below -25 dBm the IM3 products stop falling 3:1. A run at ss_cold with -60 dBm tones (`signoff sim signoff/mixer.toml two_tone --corner ss_cold --at ptone=-60`, stopped after its HL part) read the lower product 55.5 dB below the tone, so the products sit on a component that grows 1:1 with the tones, about 55 dB below them at ss_cold and about 70 dB below at tt (from the -35 dBm point). Its source was not established; a gain that still moves with the settling of the bias at the tone spacing would give such sidebands. At -25 dBm the ss_cold products fell near it and read +9.50 dBm, 6 dB above the points at -20 to -10 dBm. From -20 dBm up the figures move smoothly with level, and at -10 dBm those at tt and ff_hot drop by 0.4 to 1.7 dB from -15 dBm as the tones compress. The bench now reads IIP3 at -15 dBm a tone, where the ss_cold products clear that component by about 19 dB and the tones stay 18 dB or more below IIP3. The earlier `two_tone` figures in these notes were read at -25 dBm, and those at ss_cold are not a valid IIP3.
 
 ## Linearisation on the landed circuit
 
@@ -239,3 +285,9 @@ Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt`. The IF amplifier's g
 - **Probes of renumbered devices.** Once gm and quad were extracted, `s11` could no longer read `@m.xdut.xgm.xm1` or the quad switches. It now reads the main current at the inductor and the bias mirrors, and the switches' overdrive from node voltages against the quad gate replica's threshold.
 - **`main_current` at a crossing.** See Crossings. Open.
 - **IF output offset over mismatch.** The loads and bleed of the IF amplifier add about as much offset as its input pair, and the worst of 20 samples reads 79.9 mV against 56 mV (see Mismatch). Open.
+- **Model transient at 1.8 V at every corner.** The model bench runs a copy of the `two_tone` deck, whose own `.param vdd=1.8` came after signoff's header in that copy, so its first transients at ss_cold and ff_hot ran at 1.8 V (+3.77 and +6.83 dBm HL). For deck benches signoff sets the corner's supply after the deck's lines; the copy now does the same, and a pytest case holds it.
+- **Switch current with the wrong sign.** The first switch fits took the current into the IF net's forcing source as flowing out of the switch, so every conductance came out negative and the model's gain read 34.8 dB. Fixed in the fit, and the model's gain at tt then read 13.39 dB against 13.14 dB on the transistors.
+- **Five LO harmonics.** The first conversion matrix kept five LO harmonics. For ideal switches and a resistive source it gives 0.887 of 2/pi there, and 0.988 with 15. The model keeps 11, where the gain at tt moved by 0.01 dB from 9 to 11 harmonics.
+- **IF amplifier fitted with its outputs held.** The first fits of the IF amplifier held both outputs at their operating point. With the outputs stepped as well, the IF amplifier's share of IIP3 fell by 1.4 to 8.2 dB over the corners, and the model's HL IIP3 at ff_hot moved from +8.94 to +7.35 dBm, against +7.57 dBm on the transistors at -25 dBm a tone.
+- **Circuit faults that the model did not catch.** Candidates for the planted fault that must move a model figure were tried on copies of the netlist with the model's decks at tt and ss_cold, before its IF fit took the outputs: the IF amplifier's degeneration with a decimal slip in its length (HL IIP3 +4.5 dBm at tt), its bleed with a decimal slip in its width (gain collapses, IIP3 rises), the main replica mirrors on NB instead of PB (+3.9 dBm), and at seven units instead of 27 (+2.4 dBm at tt, -1.88 dBm at ss_cold). The fault kept is the mirrors left at one unit (-10.8 dBm at tt).
+- **Two-tone level at ss_cold.** At -25 dBm a tone the bench read +9.50 dBm HL at ss_cold, 6 dB above its readings at -20 to -10 dBm, because the IM3 products sat near a component that grows 1:1 with the tones (see Two-tone level). The design notes' breakdown had taken it as the back end cancelling the Gm stage. The bench now reads IIP3 at -15 dBm a tone.
