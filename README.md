@@ -65,7 +65,7 @@ The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes
 
 The other rows (start-up, stability, switch overdrive, main current, IF amplifier headroom, LO duty over mismatch, and the rows of `gm.toml` and `quad.toml`) are met at every corner and listed in the datasheet.
 
-HL IIP3 clears -2 dBm by 5 dB or more at every corner in the model and on the transistors, but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The model agrees with the transistors' gain within 0.73 dB and with their HL IIP3 within 0.70 dB at every corner. Each unmet row stands in `signoff/pending` with its figure, so `signoff run` on `mixer.toml` ends SIGNOFF OPEN; `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing. The project's review table is `doc/design_review.rst`.
+HL IIP3 clears -2 dBm by 5 dB or more at every corner in the model and on the transistors, but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The model agrees with the transistors' gain within 0.73 dB and with their HL IIP3 within 0.70 dB at every corner. Each unmet row stands in `signoff/pending` with its figure, so `signoff run` on `mixer.toml` ends SIGNOFF OPEN. Of those rows only `iip3_tran_gain`, and `iip3_gain`, which judges the same circuit through the model, carry three recorded attempts (`doc/attempts`). `ifamp_gain`, `if_offset_mismatch` and `main_current` at one crossing have no recorded redesign attempt yet and stand as open work; `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing. The project's review table is `doc/design_review.rst`.
 
 ## Running it
 
@@ -112,4 +112,4 @@ CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff si
 | s11 | 1.3 s |
 | stability | 1.3 s |
 
-`signoff run` runs the corners and samples side by side. With gm and quad extracted, one two_tone run took over 20 minutes of wall time on a loaded machine, so the bench is allowed 30 minutes. The mismatch transient was shortened to 150 ns after that measurement. A whole `.ci/run` on a clean clone took 21.5 min of wall time and 88 min of CPU on the 8-core machine, most of it the three two_tone runs.
+`signoff run` runs the corners and samples side by side. With gm and quad extracted and the machine loaded, one two_tone run or one model run can take over 20 minutes of wall time, so both benches are allowed 45 minutes. A whole `.ci/run` on a clean clone of the commit that added the model took 49.3 min of wall time and 252 min of CPU on the 8-core machine: 35 min for the specification of `mixer.toml`, whose longest paths are the three two_tone runs, then 12 min for its planted faults, of which the model fault reruns the model bench at three corners. That is over the 30 minutes that CI aims at.

@@ -192,4 +192,4 @@ These stand in `signoff/pending` with their figures:
 - IF amplifier gain (5.0 to 6.2 dB against its own 7 dB row) and IF output offset over mismatch (79.9 against 56 mV).
 - `main_current` at the crossing ff, 1.89 V, 85 C, passives high (1.22 against 1.1).
 
-The stretch rows (noise figure, IIP2 at +45 dBm) are printed and missed.
+Only the IIP3 improvement carries three recorded attempts. The IF amplifier's gain and offset rows and the crossing have no recorded redesign attempt yet. The stretch rows (noise figure, IIP2 at +45 dBm) are printed and missed.
