@@ -2,17 +2,13 @@ import math
 
 import numpy as np
 
+from model.iip3 import dbm
 from model.quad import Quad
 from model.spectrum import Series, polynomial
 from model.sims import F_IF, F_LO, F_RF as F_RF_DEFAULT, HARMONICS, SWITCHES
 
 
 LOWER, UPPER = (2, -1), (-1, 2)   # 2 f1 - f2 and 2 f2 - f1
-
-
-def available_dbm(amplitude):
-    """Available power of a 50 ohm source whose open-circuit amplitude is twice amplitude."""
-    return 10 * math.log10(amplitude**2 / (2 * 50) / 1e-3)
 
 
 class Responses:
@@ -274,10 +270,10 @@ def chain(fits, drive, responses, responses_cm, f_rf, average=False):
     }
     drain_gain = abs(first["p"]["drain"] - first["n"]["drain"])
     for label, parts in results.items():
-        figures[f"iip3_{label}_dbm"] = available_dbm(math.sqrt(gain / abs(parts["total"])))
-        figures[f"iip3_{label}_drain_dbm"] = available_dbm(math.sqrt(drain_gain / abs(parts["drain"])))
+        figures[f"iip3_{label}_dbm"] = dbm(math.sqrt(gain / abs(parts["total"])))
+        figures[f"iip3_{label}_drain_dbm"] = dbm(math.sqrt(drain_gain / abs(parts["drain"])))
         for name in ("gm", "quad", "mixed", "ifamp"):
-            figures[f"iip3_{label}_{name}_dbm"] = available_dbm(math.sqrt(gain / abs(parts[name])))
+            figures[f"iip3_{label}_{name}_dbm"] = dbm(math.sqrt(gain / abs(parts[name])))
     figures["iip3_dbm"] = worse((figures["iip3_lower_dbm"], figures["iip3_upper_dbm"]))
     return figures
 

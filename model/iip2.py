@@ -4,8 +4,9 @@ import numpy as np
 
 from model import sims
 from model.bench import show
-from model.chain import (GM_NODES, Responses, available_dbm, build_quad, first_order, gm_currents,
+from model.chain import (GM_NODES, Responses, build_quad, first_order, gm_currents,
                          if_transfer, output_of, output_per_volt)
+from model.iip3 import dbm
 from model.spectrum import Series, polynomial
 from model.spice import Corner, command
 
@@ -78,7 +79,7 @@ def iip2_dbm(gain, im2):
     product equals the fundamental through the gain at 20 MHz."""
     if im2 == 0:
         return math.inf
-    return available_dbm(gain / abs(im2))
+    return dbm(gain / abs(im2))
 
 
 def main():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import polyfit
-from model.chain import Responses, available_dbm, noise_figure, worse
+from model.chain import Responses, noise_figure, worse
 from model.bench import hl_deck, printed_figures
 from model.iip2 import iip2_dbm
 from model.quad import Quad, conversion_matrix, harmonics_of, waveform_of
@@ -211,8 +211,8 @@ def test_worse_refuses_nothing():
 
 def test_iip2_reference():
     # IM2 equal to the fundamental at 1 V available amplitude is +10 dBm.
-    assert iip2_dbm(2.0, 2.0) == pytest.approx(available_dbm(1.0))
-    assert iip2_dbm(2.0, 4.0) == pytest.approx(available_dbm(1.0) - 6.0206, abs=1e-3)
+    assert iip2_dbm(2.0, 2.0) == pytest.approx(10.0)
+    assert iip2_dbm(2.0, 4.0) == pytest.approx(10.0 - 6.0206, abs=1e-3)
 
 
 # SIMULATION FILES AND ENVIRONMENT
