@@ -40,20 +40,25 @@ XRQCH5 DIVIDER4 VQCH VSS sky130_fd_pr__res_high_po w=1.41 l=20 $ equal segment
 XRQCH6 VQCH VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ lower leg, VQCH near 0.15 V
 XCQCH VQCH VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF decoupling
 
-* QUAD GATE REPLICA
-XMPGQ VGQ PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 4 uA
-XMNGQ VGQ VGQ VQCH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of one quad switch
-CWGQ VGQ VSS 5f $ wire-load estimate
+* QUAD GATE REPLICAS
+* Each phase has its own replica switch straight on its bias net, so the net settles through the
+* replica's 1/gm after the LO starts pumping charge out of the gates. A pass gate at mid-rail was
+* almost off at ss_cold and left the nets moving for microseconds. In hold the enable switch opens
+* the replica, XMPHOLDA lifts VGQA to VDD and XMNHOLDB pulls VGQB to VSS.
+XMPGQA VGQA PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 4 uA
+XMNGQA VGQA VGQA QSA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of a quad switch finger at its density
+XMNENA QSA HOLD_N VQCH VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable, about 1 mV drop at 4 uA
+XMPGQB VGQB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 4 uA
+XMNGQB VGQB VGQB QSB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of a quad switch finger at its density
+XMNENB QSB HOLD_N VQCH VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable, matches phase A
+CWQSA QSA VSS 2f $ wire-load estimate
+CWQSB QSB VSS 2f $ wire-load estimate
 
 * LO_HOLD SWITCHING
 XMPHOLD HOLD_N LO_HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
 XMNHOLD HOLD_N LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-XMNPASSA VGQA HOLD_N VGQ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, no DC current
-XMPPASSA VGQA LO_HOLD VGQ VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate
-XMNPASSB VGQB HOLD_N VGQ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate
-XMPPASSB VGQB LO_HOLD VGQ VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate
-XMPHOLDA VGQA HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, VGQA has no DC load
-XMNHOLDB VGQB LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, VGQB has no DC load
+XMPHOLDA VGQA HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only the 4 uA replica current to carry
+XMNHOLDB VGQB LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the 4 uA replica current, VGQB under 10 mV
 XCGQA VGQA VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, shunts LO that leaks through the gate resistors
 XCGQB VGQB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 CWHOLD HOLD_N VSS 5f $ wire-load estimate

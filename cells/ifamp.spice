@@ -8,10 +8,10 @@ XCHN XN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, shorts RF and LO at the
 
 * INPUT COUPLING
 * The bottom plates face XP and XN, where the hold capacitance already sits.
-XCCP GATEP XP sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, with 50 kohm puts the corner near 1 MHz
-XCCN GATEN XN sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, with 50 kohm puts the corner near 1 MHz
-XRBP VCM GATEP VSS sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kohm, far above the gate admittance at 20 MHz
-XRBN VCM GATEN VSS sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kohm, far above the gate admittance at 20 MHz
+XCCP GATEP XP sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF
+XCCN GATEN XN sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF
+XRBP VCM GATEP VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ 26 kohm, corner near 2 MHz, so the input settles in about 100 ns after the LO starts
+XRBN VCM GATEN VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ 26 kohm, corner near 2 MHz
 
 * CURRENT REFERENCE
 XMREF IBIF IBIF VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit NMOS, wide so the tail stays saturated at 0.11 V (ss_cold)

@@ -9,7 +9,7 @@ XQUAD DP DN LOA LOB XP XN VGQA VGQB VQCH VSS quad
 XIFAMP XP XN IFP IFN IBIF VDD VSS ifamp
 
 * LO PATH
-XLOBUF LOP LON LOA LOB VDD VSS lobuf
+XLOBUF LOP LON LOA LOB LO_HOLD VDD VSS lobuf
 
 * BIAS
 XBIAS LIN_EN LO_HOLD IGM1 IGM2 VGA VGQA VGQB VQCH IBIF PB NB VDD VSS bias

@@ -5,8 +5,8 @@
 * RF COUPLING
 XC1 DP SP sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ 3.2 pF, 20 ohm at 2.4 GHz
 XC2 DN SN sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XR1 SP VQCH VSS sky130_fd_pr__res_high_po_0p35 l=20   $ channel level, 21 kohm
-XR2 SN VQCH VSS sky130_fd_pr__res_high_po_0p35 l=20
+XR1 SP VQCH VSS sky130_fd_pr__res_high_po_0p35 l=4   $ channel level, 4.9 kohm, so the channel settles in tens of ns after the LO starts
+XR2 SN VQCH VSS sky130_fd_pr__res_high_po_0p35 l=4
 
 * SWITCHES
 XM1 SP GA1 XP VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=13.74 ps=13.74   $ narrow, its junction and gate capacitance cost more linearity than its 80 ohm

@@ -106,7 +106,7 @@ proc half {s} {
     device cap_mim_m3_1 XC$cap_b [X 7.0] 27.8 $turn w 11 l 11
     device res_high_po_0p35 XR$cap_a [X 32.5] -9.5 rotate l 40
     device res_high_po_0p35 XR$cap_b [X 33.4] -12.0 rotate l 40
-    device res_high_po_0p35 XR$rc [X 20.7] -14.5 rotate l 20
+    device res_high_po_0p35 XR$rc [X 12.7] -14.5 rotate l 4
 
     # Channel node to its coupling cap and resistor, under the gate columns on metal2. The last via
     # stays clear of the cap's edge (capm.8).
@@ -139,7 +139,7 @@ proc half {s} {
     rect metal4 [X 13.1] 27.5 [X 14.05] 28.1
 
     # bias ends to the lines along the bottom
-    foreach {x y bottom} {54.4 -12.0 -18.1 53.5 -9.5 -17.3 31.7 -14.5 -16.5} {
+    foreach {x y bottom} {54.4 -12.0 -18.1 53.5 -9.5 -17.3 15.7 -14.5 -16.5} {
         via1 [X $x] $y
         rect metal2 [X [expr {$x - 0.2}]] [expr {$bottom - 0.2}] [X [expr {$x + 0.2}]] $y
     }
@@ -153,7 +153,7 @@ half 1
 # LO AND BIAS LINES
 pin LOA metal4 -1.6 14.2 1.6 16.2
 pin LOB metal4 -1.6 26.8 1.6 28.8
-foreach {net x y} {VQCH 31.9 -16.5 VGQA 53.7 -17.3 VGQB 54.6 -18.1} {
+foreach {net x y} {VQCH 15.9 -16.5 VGQA 53.7 -17.3 VGQB 54.6 -18.1} {
     rect metal2 -$x [expr {$y - 0.2}] $x [expr {$y + 0.2}]
     pin $net metal2 -1.0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
 }
