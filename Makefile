@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt,ss_cold,ff_hot
-LEVELS := -35,-30,-25,-20,-15,-10
+LEVELS := -45,-40,-35,-30,-25,-20,-15,-10
 BAND := 0.8e9,1.2e9,1.6e9,2.0e9,2.4e9
 LAYOUTS := $(wildcard layout/*.tcl)
 PYTHON_EXE ?= python3
@@ -25,21 +25,22 @@ signoff: layout
 	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-conv-gain:
+# Every simulation target depends on layout, because gm and quad are simulated extracted.
+conv-gain: layout
 	signoff sim signoff/mixer.toml conv_gain --corner tt
 
-model:
+model: layout
 	signoff sim signoff/mixer.toml model --corner $(CORNERS) --out build/model
 
 # RECORDS, OUTSIDE CI
-# One extracted two-tone run takes 17 to 19 minutes of wall time, and the machine is shared, so three run at once.
-two-tone:
-	signoff sim signoff/mixer.toml two_tone --corner $(CORNERS) --at ptone=$(LEVELS) -j 3 --out build/records/two_tone
+# Each run is one mode at one level and corner, one ngspice process.
+two-tone: layout
+	signoff sim signoff/mixer.toml two_tone --corner $(CORNERS) --at ptone=$(LEVELS) --at lin=1,0 --out build/records/two_tone
 
-band:
-	signoff sim signoff/mixer.toml two_tone --corner tt --at ptone=-25 --at frf=$(BAND) -j 3 --out build/records/band
+band: layout
+	signoff sim signoff/mixer.toml two_tone --corner tt --at frf=$(BAND) --at lin=1,0 --out build/records/band
 
-s11-record:
+s11-record: layout
 	signoff sim signoff/mixer.toml s11 --corner $(CORNERS) --out build/records/s11
 
 # Needs make model, make two-tone, make band and make s11-record first.
@@ -47,7 +48,7 @@ records:
 	python3 records/plot.py
 	python3 records/s11.py
 
-dc-fit:
+dc-fit: layout
 	signoff sim signoff/mixer.toml dc_fit --corner $(CORNERS) --out build/dc_fit
 
 clean:

@@ -42,7 +42,11 @@ XDUT rfp rfn lop lon ifp ifn lin_en lo_hold vdd 0 mixer
 
 .save v(rf_open) v(ifp_ac) v(ifn_ac) v(xdut.xquad.ga1) v(xdut.xquad.ga2) v(xdut.xquad.gb1) v(xdut.xquad.gb2) v(xdut.xifamp.tail)
 .control
-tran 2p 200n 100n 2p
+set num_threads=1
+
+* The window opens once the gate bias, the channel and the IF amplifier's input coupling have
+* settled after the LO starts (design notes, Settling after the LO starts), and holds two IF periods.
+tran 4p 500n 400n 4p
 linearize v(rf_open) v(ifp_ac) v(ifn_ac) v(xdut.xquad.ga1) v(xdut.xquad.ga2) v(xdut.xquad.gb1) v(xdut.xquad.gb2) v(xdut.xifamp.tail)
 let out = v(ifp_ac) - v(ifn_ac)
 let re = 2*mean(out*cos(2*pi*20e6*time))

@@ -14,7 +14,7 @@ vlon lon_src 0 sin(0 -0.447 {flo})
 rlop lop_src lop 50
 rlon lon_src lon 50
 
-xdut lop lon loa lob vdd 0 lobuf
+xdut lop lon loa lob 0 vdd 0 lobuf
 
 * QUAD GATE LOADS
 cca1 loa ga1 250f

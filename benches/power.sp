@@ -48,9 +48,10 @@ RLPHG ifp_hg_ac 0 1k
 RLNHG ifn_hg_ac 0 1k
 XHG rfp_hg rfn_hg lop_hg lon_hg ifp_hg ifn_hg lin_en_hg hold_hg vdd_hg 0 mixer
 
-.tran 2p 60n 0 4p
-.meas tran i_hl avg i(vddhl) from=20n to=60n
-.meas tran i_hg avg i(vddhg) from=20n to=60n
+* The supply is read once the bias has settled after the LO starts, over 100 LO periods.
+.tran 4p 341.3n 300n 4p
+.meas tran i_hl avg i(vddhl) from=300n to=341.3n
+.meas tran i_hg avg i(vddhg) from=300n to=341.3n
 .meas tran p_hl_mw param='-i_hl*vdd*1000'
 .meas tran p_hg_mw param='-i_hg*vdd*1000'
 .end

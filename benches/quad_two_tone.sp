@@ -40,7 +40,7 @@ RLON lon_open lon 50
 * BLOCKS
 XQUAD dp dn loa lob xp xn vgqa vgqb vqch 0 quad
 XIFAMP xp xn ifp ifn ibif vdd 0 ifamp
-XLOBUF lop lon loa lob vdd 0 lobuf
+XLOBUF lop lon loa lob lo_hold vdd 0 lobuf
 XBIAS lin_en lo_hold igm1 igm2 vga vgqa vgqb vqch ibif pb nb vdd 0 bias
 XSTARTUP pb nb vdd 0 startup
 

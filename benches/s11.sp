@@ -46,9 +46,10 @@ RREFG ref_n 0 1meg
 
 .control
 op
-* Switch overdrive against the quad gate replica's threshold, read outside quad because an
-* extracted quad has renumbered devices. Each switch's source is its lower terminal.
-let vth_ref = @m.xdut.xbias.xmngq.msky130_fd_pr__nfet_01v8[vth]
+* Switch overdrive against the threshold of phase B's replica enable switch, which LO_HOLD turns
+* off with its source on VQCH and no current, as a quad switch's. It is read outside quad because
+* an extracted quad has renumbered devices. Each switch's source is its lower terminal.
+let vth_ref = @m.xdut.xbias.xmnenb.msky130_fd_pr__nfet_01v8[vth]
 let sw1_vov = v(xdut.xquad.ga1) - min(v(xdut.xquad.sp), v(xdut.xp)) - vth_ref
 let sw2_vov = v(xdut.xquad.gb1) - min(v(xdut.xquad.sp), v(xdut.xn)) - vth_ref
 let sw3_vov = v(xdut.xquad.gb2) - min(v(xdut.xquad.sn), v(xdut.xp)) - vth_ref

@@ -1,8 +1,6 @@
 .include ../cells/bias.spice
 .include ../cells/startup.spice
 
-.param b_master_per_ibif=1.2 $ master over the IBIF mirror output, six units against five
-
 * SUPPLIES
 Vb_ramp b_vdd_ramp 0 pwl(0 0 100u {vdd})
 Vb_dc b_vdd_dc 0 {vdd}
@@ -47,15 +45,5 @@ Cb_vgqb_c b_vgqb_c 0 2p
 Vb_if_c b_ibif_c b_ifd_c 0
 Xb_if_c b_ifd_c b_ifd_c 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* MEASURES
-* Averages start 0.1 us after the ramp ends, so copy A is read at the full supply.
+* The start-up cell's supply and ground are probed, so their difference is the current it injects.
 .save i(Vb_if_a) i(Vb_if_b) i(Vb_if_c) i(Vb_su_vdd) i(Vb_su_vss) v(b_nb_a) v(b_nb_b) v(b_nb_c)
-.meas tran b_ibif_a avg i(Vb_if_a) from=100.1u to=100.3u
-.meas tran b_ibif_b avg i(Vb_if_b) from=100.1u to=100.3u
-.meas tran b_ibif_c avg i(Vb_if_c) from=100.1u to=100.3u
-.meas tran b_su_in avg i(Vb_su_vdd) from=100.1u to=100.3u
-.meas tran b_su_out avg i(Vb_su_vss) from=100.1u to=100.3u
-.meas tran iref_ratio param='b_ibif_a/b_ibif_b'
-.meas tran iref_ua param='b_ibif_a*b_master_per_ibif*1e6'
-.meas tran iref_zero_ua param='b_ibif_c*b_master_per_ibif*1e6'
-.meas tran startup_leak_pct param='100*(b_su_in-b_su_out)/(b_ibif_a*b_master_per_ibif)'

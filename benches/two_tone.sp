@@ -1,4 +1,4 @@
-Two-tone IIP3 of the whole mixer in both modes, tones 2.400 and 2.401 GHz at -15 dBm each, LO 2.42 GHz
+Two-tone IIP3 of the whole mixer in one mode, tones 2.400 and 2.401 GHz, LO 2.42 GHz
 
 .include ../cells/lt.spice
 .include ../cells/gm.spice
@@ -9,11 +9,7 @@ Two-tone IIP3 of the whole mixer in both modes, tones 2.400 and 2.401 GHz at -15
 .include ../cells/startup.spice
 .include ../cells/mixer.spice
 .include balun.inc
-.param vdd=1.8 lin=1 ptone=-15 alo=0.447 frf=2.400e9
-* The output carries a component at the IM3 frequencies that grows 1:1 with the tones, about
-* 55 dB below them at ss_cold and 70 dB at tt. At -25 dBm a tone the ss_cold products fell
-* near it and IIP3 read 6 dB high. At -15 dBm they clear it by about 19 dB at ss_cold, while
-* the tones stay 18 dB or more below IIP3.
+.param vdd=1.8 lin=1 ptone=-20 alo=0.447 frf=2.400e9
 .param atone='sqrt(2*50*1e-3*10**(ptone/10))'
 * a .param is no vector inside .control, so frf is copied there
 .csparam frf={frf}
@@ -55,128 +51,92 @@ set num_threads=1
 * Tones land at IF 20 MHz (frf) and 19 MHz (frf + 1 MHz), the products at 21 MHz
 * (2f1 - f2 = frf - 1 MHz) and 18 MHz (2f2 - f1 = frf + 2 MHz). The window is 1 us, whole
 * periods of every one of them while frf stays on the 1 MHz grid.
-* The window opens at 800 ns because the quad gate bias and channel level drift for several
-* hundred ns after the LO starts. Windows opening at 200 to 500 ns read IIP3 up to 2.3 dB off,
-* while those opening from 800 ns to 2.3 us agree within 0.05 dB at tt and ss_cold.
-foreach mode 1 0
-  alterparam lin=$mode
-  reset
-  tran 2p 1.8u 800n 2p
-  linearize v(rf_open) v(rf_mid) v(rfp) v(rfn) v(xdut.dp) v(xdut.dn) v(xdut.xp) v(xdut.xn) v(ifp_ac) v(ifn_ac)
-  let last = length(time) - 2
-  let t = time[0,last]
-  let tone1 = v(rf_open)[0,last] - v(rf_mid)[0,last]
-  let tone2 = v(rf_mid)[0,last]
-  let source = v(rfp)[0,last] - v(rfn)[0,last]
-  let drain = v(xdut.dp)[0,last] - v(xdut.dn)[0,last]
-  let hold = v(xdut.xp)[0,last] - v(xdut.xn)[0,last]
-  let out = v(ifp_ac)[0,last] - v(ifn_ac)[0,last]
+* The window opens at 400 ns. The slowest node after the LO starts is the IF amplifier's input
+* coupling, which takes the common-mode step that the LO leaves on XP and XN (design notes,
+* Settling after the LO starts). The default level of -20 dBm a tone is the lowest at which the
+* products grow 3:1 over 10 dB at every corner.
+tran 4p 1.4u 400n 4p
+linearize v(rf_open) v(rf_mid) v(rfp) v(rfn) v(xdut.dp) v(xdut.dn) v(xdut.xp) v(xdut.xn) v(ifp_ac) v(ifn_ac)
+let last = length(time) - 2
+let t = time[0,last]
+let tone1 = v(rf_open)[0,last] - v(rf_mid)[0,last]
+let tone2 = v(rf_mid)[0,last]
+let source = v(rfp)[0,last] - v(rfn)[0,last]
+let drain = v(xdut.dp)[0,last] - v(xdut.dn)[0,last]
+let hold = v(xdut.xp)[0,last] - v(xdut.xn)[0,last]
+let out = v(ifp_ac)[0,last] - v(ifn_ac)[0,last]
 
-  * available power of each tone, half its open-circuit amplitude into 50 ohm
-  let w = 2*pi*frf*t
-  let avail1 = sqrt(mean(tone1*cos(w))^2 + mean(tone1*sin(w))^2)
-  let w = 2*pi*(frf + 1e6)*t
-  let avail2 = sqrt(mean(tone2*cos(w))^2 + mean(tone2*sin(w))^2)
-  let pin1_dbm = 10*log10(avail1^2/100/1e-3)
-  let pin2_dbm = 10*log10(avail2^2/100/1e-3)
+* available power of each tone, half its open-circuit amplitude into 50 ohm
+let w = 2*pi*frf*t
+let avail1 = sqrt(mean(tone1*cos(w))^2 + mean(tone1*sin(w))^2)
+let w = 2*pi*(frf + 1e6)*t
+let avail2 = sqrt(mean(tone2*cos(w))^2 + mean(tone2*sin(w))^2)
+let pin1_dbm = 10*log10(avail1^2/100/1e-3)
+let pin2_dbm = 10*log10(avail2^2/100/1e-3)
 
-  * output at IF
-  let w = 2*pi*20e6*t
-  let out_f1 = 2*sqrt(mean(out*cos(w))^2 + mean(out*sin(w))^2)
-  let w = 2*pi*19e6*t
-  let out_f2 = 2*sqrt(mean(out*cos(w))^2 + mean(out*sin(w))^2)
-  let w = 2*pi*21e6*t
-  let out_low = 2*sqrt(mean(out*cos(w))^2 + mean(out*sin(w))^2)
-  let w = 2*pi*18e6*t
-  let out_high = 2*sqrt(mean(out*cos(w))^2 + mean(out*sin(w))^2)
+* output at IF
+let w = 2*pi*20e6*t
+let out_f1 = 2*sqrt(mean(out*cos(w))^2 + mean(out*sin(w))^2)
+let w = 2*pi*19e6*t
+let out_f2 = 2*sqrt(mean(out*cos(w))^2 + mean(out*sin(w))^2)
+let w = 2*pi*21e6*t
+let out_low = 2*sqrt(mean(out*cos(w))^2 + mean(out*sin(w))^2)
+let w = 2*pi*18e6*t
+let out_high = 2*sqrt(mean(out*cos(w))^2 + mean(out*sin(w))^2)
 
-  * hold nodes at IF
-  let w = 2*pi*20e6*t
-  let hold_f1 = 2*sqrt(mean(hold*cos(w))^2 + mean(hold*sin(w))^2)
-  let w = 2*pi*19e6*t
-  let hold_f2 = 2*sqrt(mean(hold*cos(w))^2 + mean(hold*sin(w))^2)
-  let w = 2*pi*21e6*t
-  let hold_low = 2*sqrt(mean(hold*cos(w))^2 + mean(hold*sin(w))^2)
-  let w = 2*pi*18e6*t
-  let hold_high = 2*sqrt(mean(hold*cos(w))^2 + mean(hold*sin(w))^2)
+* hold nodes at IF
+let w = 2*pi*20e6*t
+let hold_f1 = 2*sqrt(mean(hold*cos(w))^2 + mean(hold*sin(w))^2)
+let w = 2*pi*19e6*t
+let hold_f2 = 2*sqrt(mean(hold*cos(w))^2 + mean(hold*sin(w))^2)
+let w = 2*pi*21e6*t
+let hold_low = 2*sqrt(mean(hold*cos(w))^2 + mean(hold*sin(w))^2)
+let w = 2*pi*18e6*t
+let hold_high = 2*sqrt(mean(hold*cos(w))^2 + mean(hold*sin(w))^2)
 
-  * drains at RF, with the source phasor for c1
-  let w = 2*pi*frf*t
-  let drain_f1 = 2*(mean(drain*cos(w)) - j(mean(drain*sin(w))))
-  let source_f1 = 2*(mean(source*cos(w)) - j(mean(source*sin(w))))
-  let w = 2*pi*(frf + 1e6)*t
-  let drain_f2 = 2*sqrt(mean(drain*cos(w))^2 + mean(drain*sin(w))^2)
-  let w = 2*pi*(frf - 1e6)*t
-  let drain_low = 2*sqrt(mean(drain*cos(w))^2 + mean(drain*sin(w))^2)
-  let w = 2*pi*(frf + 2e6)*t
-  let drain_high = 2*sqrt(mean(drain*cos(w))^2 + mean(drain*sin(w))^2)
+* drains at RF, with the source phasor for c1
+let w = 2*pi*frf*t
+let drain_f1 = 2*(mean(drain*cos(w)) - j(mean(drain*sin(w))))
+let source_f1 = 2*(mean(source*cos(w)) - j(mean(source*sin(w))))
+let w = 2*pi*(frf + 1e6)*t
+let drain_f2 = 2*sqrt(mean(drain*cos(w))^2 + mean(drain*sin(w))^2)
+let w = 2*pi*(frf - 1e6)*t
+let drain_low = 2*sqrt(mean(drain*cos(w))^2 + mean(drain*sin(w))^2)
+let w = 2*pi*(frf + 2e6)*t
+let drain_high = 2*sqrt(mean(drain*cos(w))^2 + mean(drain*sin(w))^2)
 
-  * IIP3 of each product against its nearer tone, referred to the port
-  let iip3_low = pin1_dbm + (db(out_f1) - db(out_low))/2
-  let iip3_high = pin2_dbm + (db(out_f2) - db(out_high))/2
-  let iip3 = iip3_low
-  let im3 = out_low
-  if iip3_high < iip3_low
-    let iip3 = iip3_high
-    let im3 = out_high
-  end
-  let hold_iip3_low = pin1_dbm + (db(hold_f1) - db(hold_low))/2
-  let hold_iip3_high = pin2_dbm + (db(hold_f2) - db(hold_high))/2
-  let hold_iip3 = hold_iip3_low
-  if hold_iip3_high < hold_iip3_low
-    let hold_iip3 = hold_iip3_high
-  end
-  let drain_iip3_low = pin1_dbm + (db(mag(drain_f1)) - db(drain_low))/2
-  let drain_iip3_high = pin2_dbm + (db(drain_f2) - db(drain_high))/2
-  let drain_iip3 = drain_iip3_low
-  if drain_iip3_high < drain_iip3_low
-    let drain_iip3 = drain_iip3_high
-  end
-  let c1 = drain_f1/source_f1
-  let c1_mag = mag(c1)
-  let c1_phase = ph(c1)*180/pi
-  let hold_over_drain = db(hold_f1/mag(drain_f1))
-  let tone_gain = db(out_f1/avail1)
-
-  * first tone and worse product at IF as dBm in 50 ohm, so that output minus input is tone_gain
-  let out_dbm = 10*log10(out_f1^2/100/1e-3)
-  let im3_dbm = 10*log10(im3^2/100/1e-3)
-
-  if $mode = 1
-    let iip3_hl_dbm = iip3
-    let iip3_hl_low_dbm = iip3_low
-    let iip3_hl_high_dbm = iip3_high
-    let iip3_hold_hl_dbm = hold_iip3
-    let iip3_drain_hl_dbm = drain_iip3
-    let c1_hl = c1_mag
-    let c1_phase_hl_deg = c1_phase
-    let hold_over_drain_hl_db = hold_over_drain
-    let tone_gain_hl_db = tone_gain
-    let out_hl_dbm = out_dbm
-    let im3_hl_dbm = im3_dbm
-    print pin1_dbm pin2_dbm iip3_hl_dbm iip3_hl_low_dbm iip3_hl_high_dbm iip3_hold_hl_dbm iip3_drain_hl_dbm
-    print c1_hl c1_phase_hl_deg hold_over_drain_hl_db tone_gain_hl_db
-    print out_hl_dbm im3_hl_dbm
-    set iip3_hl = "$&iip3"
-  else
-    let iip3_hg_dbm = iip3
-    let iip3_hg_low_dbm = iip3_low
-    let iip3_hg_high_dbm = iip3_high
-    let iip3_hold_hg_dbm = hold_iip3
-    let iip3_drain_hg_dbm = drain_iip3
-    let c1_hg = c1_mag
-    let c1_phase_hg_deg = c1_phase
-    let hold_over_drain_hg_db = hold_over_drain
-    let tone_gain_hg_db = tone_gain
-    let out_hg_dbm = out_dbm
-    let im3_hg_dbm = im3_dbm
-    print iip3_hg_dbm iip3_hg_low_dbm iip3_hg_high_dbm iip3_hold_hg_dbm iip3_drain_hg_dbm
-    print c1_hg c1_phase_hg_deg hold_over_drain_hg_db tone_gain_hg_db
-    print out_hg_dbm im3_hg_dbm
-    let iip3_gain_db = $iip3_hl - iip3
-    print iip3_gain_db
-  end
-  destroy all
+* IIP3 of each product against its nearer tone, referred to the port
+let iip3_low_dbm = pin1_dbm + (db(out_f1) - db(out_low))/2
+let iip3_high_dbm = pin2_dbm + (db(out_f2) - db(out_high))/2
+let iip3_dbm = iip3_low_dbm
+let im3 = out_low
+if iip3_high_dbm < iip3_low_dbm
+  let iip3_dbm = iip3_high_dbm
+  let im3 = out_high
 end
+let hold_iip3_low = pin1_dbm + (db(hold_f1) - db(hold_low))/2
+let hold_iip3_high = pin2_dbm + (db(hold_f2) - db(hold_high))/2
+let iip3_hold_dbm = hold_iip3_low
+if hold_iip3_high < hold_iip3_low
+  let iip3_hold_dbm = hold_iip3_high
+end
+let drain_iip3_low = pin1_dbm + (db(mag(drain_f1)) - db(drain_low))/2
+let drain_iip3_high = pin2_dbm + (db(drain_f2) - db(drain_high))/2
+let iip3_drain_dbm = drain_iip3_low
+if drain_iip3_high < drain_iip3_low
+  let iip3_drain_dbm = drain_iip3_high
+end
+let c1 = drain_f1/source_f1
+let c1_mag = mag(c1)
+let c1_phase_deg = ph(c1)*180/pi
+let hold_over_drain_db = db(hold_f1/mag(drain_f1))
+let tone_gain_db = db(out_f1/avail1)
+
+* first tone and worse product at IF as dBm in 50 ohm, so that output minus input is tone_gain_db
+let out_dbm = 10*log10(out_f1^2/100/1e-3)
+let im3_dbm = 10*log10(im3^2/100/1e-3)
+
+print pin1_dbm pin2_dbm iip3_dbm iip3_low_dbm iip3_high_dbm iip3_hold_dbm iip3_drain_dbm
+print c1_mag c1_phase_deg hold_over_drain_db tone_gain_db out_dbm im3_dbm
 .endc
 .end

@@ -4,7 +4,7 @@ import re
 
 from model import sims
 from model.chain import CommonMode, Responses, chain, noise_figure, worse
-from model.spice import ROOT, Corner, SimulationError, command, run
+from model.spice import ROOT, Corner, SimulationError, command, start
 
 MODES = {"hl": 1, "hg": 0}
 AUX_SHIFT = 0.1
@@ -47,11 +47,15 @@ def scaled_aux(fits, factor):
     return result
 
 
-# TRANSISTOR TWO-TONE
+# TRANSISTOR BENCHES
 
-def hl_deck(lines, header, netlist, vdd):
-    """The two_tone bench's deck, HL only, on signoff's header and netlist for one corner."""
+TWO_TONE = ("iip3_dbm", "iip3_drain_dbm", "iip3_hold_dbm", "tone_gain_db", "c1_mag", "c1_phase_deg", "pin1_dbm")
+
+
+def bench_deck(lines, header, netlist, vdd, **params):
+    """A bench deck on signoff's header and netlist for one corner, with its parameters set."""
     text = []
+    found = False
     for number, line in enumerate(lines):
         if number == 0:
             text += [line, f".include {header}", f".include {netlist}"]
@@ -61,15 +65,17 @@ def hl_deck(lines, header, netlist, vdd):
             continue
         elif re.match(r"\.include\s+balun\.inc", line, re.I):
             text.append(f".include {os.path.join(ROOT, 'benches', 'balun.inc')}")
-        elif re.match(r"\s*foreach mode 1 0\s*$", line):
-            text.append(line.replace("1 0", "1"))
-        elif re.match(r"\.param\s.*\bvdd\s*=", line, re.I):
+        elif not found and re.match(r"\.param\s.*\bvdd\s*=", line, re.I):
             # signoff sets the corner's supply after a deck's own lines; here that is ours to do
-            text += [line, f".param vdd={vdd}"]
+            missing = [name for name in params if not re.search(rf"\b{name}\s*=", line)]
+            if missing:
+                raise SimulationError(f"{lines[0]}: its .param line sets no {', '.join(missing)}")
+            text += [line, " ".join([f".param vdd={vdd}"] + [f"{name}={value}" for name, value in params.items()])]
+            found = True
         else:
             text.append(line)
-    if not any(line.strip() == "foreach mode 1" for line in text):
-        raise SimulationError("two_tone.sp: its mode loop was not found, so HL alone cannot be run")
+    if not found:
+        raise SimulationError(f"{lines[0]}: no .param line sets vdd")
     return "\n".join(text) + "\n"
 
 
@@ -93,15 +99,34 @@ def printed_figures(log, names):
     return figures
 
 
-def transistor_two_tone(corner):
-    with open(os.path.join(ROOT, "benches", "two_tone.sp")) as handle:
-        lines = handle.read().splitlines()
-    log = run(corner, "two_tone_hl", hl_deck(lines, corner.header, corner.netlist, corner.vdd))
-    return printed_figures(log, ("iip3_hl_dbm", "tone_gain_hl_db", "pin1_dbm"))
+def bench_lines(name):
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
+        return handle.read().splitlines()
+
+
+def start_transistors(corner):
+    """The transistor runs that the model is held against, each its own ngspice run beside the
+    model's: the two-tone in both modes, and the conversion gain at its bench's level."""
+    runs = {}
+    for tag, lin in MODES.items():
+        text = bench_deck(bench_lines("two_tone"), corner.header, corner.netlist, corner.vdd, lin=lin)
+        runs[tag] = start(corner, f"two_tone_{tag}", text)
+    text = bench_deck(bench_lines("conv_gain"), corner.header, corner.netlist, corner.vdd)
+    runs["cg"] = start(corner, "conv_gain", text)
+    return runs
 
 
 def main():
     corner = Corner()
+    transistor = start_transistors(corner)
+    try:
+        model(corner, transistor)
+    finally:
+        for process in transistor.values():
+            process.stop()
+
+
+def model(corner, transistor):
     drive = sims.lo_drive(corner, "lo")
 
     results = {}
@@ -140,12 +165,24 @@ def main():
     for name, part in noise_parts.items():
         show(f"noise_{name}_pct", 100 * part / sum(noise_parts.values()))
 
-    # AGAINST THE TRANSISTORS
-    transistor = transistor_two_tone(corner)
-    show("tran_iip3_hl_dbm", transistor["iip3_hl_dbm"])
-    show("tran_cg_hl_db", transistor["tone_gain_hl_db"])
-    show("cg_error_db", abs(results["hl"]["gain_db"] - transistor["tone_gain_hl_db"]))
-    show("iip3_error_db", abs(results["hl"]["iip3_dbm"] - transistor["iip3_hl_dbm"]))
+    # TRANSISTOR TWO-TONE
+    measured = {tag: printed_figures(transistor[tag].finish(), TWO_TONE) for tag in MODES}
+    for tag, figures in measured.items():
+        show(f"tran_iip3_{tag}_dbm", figures["iip3_dbm"])
+        show(f"tran_iip3_{tag}_drain_dbm", figures["iip3_drain_dbm"])
+        show(f"tran_iip3_{tag}_hold_dbm", figures["iip3_hold_dbm"])
+        show(f"tran_tone_gain_{tag}_db", figures["tone_gain_db"])
+        show(f"tran_c1_{tag}", figures["c1_mag"])
+        show(f"tran_c1_phase_{tag}_deg", figures["c1_phase_deg"])
+    show("tran_pin_dbm", measured["hl"]["pin1_dbm"])
+    show("tran_iip3_gain_db", measured["hl"]["iip3_dbm"] - measured["hg"]["iip3_dbm"])
+
+    # MODEL AGAINST THE TRANSISTORS
+    # The gain is held against conv_gain's own run at -30 dBm, the two-tone's tone gain is only printed.
+    gain = printed_figures(transistor["cg"].finish(), ("cg_db",))["cg_db"]
+    show("tran_cg_db", gain)
+    show("cg_error_db", abs(results["hl"]["gain_db"] - gain))
+    show("iip3_error_db", abs(results["hl"]["iip3_dbm"] - measured["hl"]["iip3_dbm"]))
 
 
 if __name__ == "__main__":

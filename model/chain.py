@@ -288,7 +288,7 @@ def worse(values):
 # NOISE ESTIMATE
 
 BOLTZMANN = 1.380649e-23
-SIDEBANDS = (0, -2, 2, -4, 4)   # f_rf, its image, and both sidebands of 3 f_lo and 5 f_lo
+SIDEBANDS = (0, -2, 2, -4, 4, -6)   # f_rf, its image, and both sidebands of 3 f_lo and 5 f_lo
 
 
 def noise_figure(fits, drive, responses, rf_density, back_density, temp_c, f_rf=F_RF_DEFAULT):

@@ -84,7 +84,8 @@ def iip2_dbm(gain, im2):
 
 def main():
     corner = Corner()
-    drive = sims.lo_drive(corner, "lo")
+    rows, _ = sims.lo_run(corner, "lo")
+    drive = sims.lo_drive(corner, "lo", rows)
     op = sims.operating_point(corner, 1, "hl")
     fits = sims.dc_fits(corner, 1, "hl", op, corner.vdd)
     responses = Responses(sims.responses(corner, 1, 0, "hl_off", plan(), quad_off=True))
@@ -94,8 +95,20 @@ def main():
     for name, value in parts.items():
         show(f"iip2_{name}_dbm", iip2_dbm(gain, value))
     show("cm_to_dm_db", 20 * math.log10(cm_to_dm))
-    show("if_offset_mv", 1e3 * (op["ifp"] - op["ifn"]))
     show("cg_20mhz_db", 20 * math.log10(gain))
+
+    # THE SAMPLE'S OWN OFFSET AND LO DUTY
+    # The offset comes from the operating point with LO and RF idle, the duty from the LO run
+    # that the quad's waveforms came from, each gate sliced at its own mean.
+    offset = 1e3 * (op["ifp"] - op["ifn"])
+    show("if_offset_mv", offset)
+    show("if_offset_abs_mv", abs(offset))
+    errors = []
+    for name in sims.SWITCHES:
+        duty = sims.duty_pct(rows[name])
+        show(f"lo_duty_{name}_pct", duty)
+        errors.append(abs(duty - 50))
+    show("lo_duty_error_pct", max(errors))
 
 
 if __name__ == "__main__":

@@ -237,55 +237,99 @@ def responses(corner, lin, hold, tag, plan, quad_off):
                      for name, node in AC_NODES.items())
     columns = " ".join(f"{name}_re {name}_im" for name in AC_NODES)
     lines = ["op"]
-    for name, frequencies in plan.items():
+    sweeps = {name: lo_sweeps(frequencies) for name, frequencies in plan.items()}
+    for name in plan:
         sources = ["vrf"] if name == "rf" else [line.split()[0].lower() for line in INJECTIONS[name]]
         lines += [f"alter @{source}[acmag] = 1" for source in sources]
-        for index, frequency in enumerate(frequencies):
-            lines.append(f"ac lin 1 {frequency:.9g} {frequency:.9g}\n{lets}\n"
+        for index, sweep in enumerate(sweeps[name]):
+            lines.append(f"ac lin {len(sweep)} {sweep[0]:.9g} {sweep[-1]:.9g}\n{lets}\n"
                          f"wrdata ac_{tag}_{name}_{index}.txt {columns}")
         lines += [f"alter @{source}[acmag] = 0" for source in sources]
     run(corner, f"ac_{tag}", deck(corner, f"Small-signal responses, {tag}", body, "\n".join(lines) + "\n"))
 
     result = {}
-    for name, frequencies in plan.items():
-        for index, frequency in enumerate(frequencies):
+    for name in plan:
+        for index, sweep in enumerate(sweeps[name]):
             values = table(corner, f"ac_{tag}_{name}_{index}.txt")
-            result[(name, frequency)] = {node: complex(values[f"{node}_re"][0], values[f"{node}_im"][0])
-                                         for node in AC_NODES}
+            if len(values["frequency"]) != len(sweep):
+                raise ValueError(f"ac_{tag}_{name}_{index}.txt: {len(values['frequency'])} points, {len(sweep)} asked")
+            for row, frequency in enumerate(sweep):
+                if abs(values["frequency"][row] - frequency) > 1e-6 * frequency:
+                    raise ValueError(f"ac_{tag}_{name}_{index}.txt: {values['frequency'][row]:.9g} Hz "
+                                     f"where {frequency:.9g} Hz was asked")
+                result[(name, frequency)] = {node: complex(values[f"{node}_re"][row], values[f"{node}_im"][row])
+                                             for node in AC_NODES}
     return result
+
+
+def lo_sweeps(frequencies, f_lo=F_LO):
+    """The frequencies as runs f, f + f_lo, f + 2 f_lo ..., so that one linear .ac sweep
+    serves each run. Frequencies that share their remainder modulo f_lo fall in one run
+    wherever no step is missing."""
+    classes = {}
+    for frequency in sorted(set(frequencies)):
+        remainder = round((frequency % f_lo) / 1e3)   # to 1 kHz
+        classes.setdefault(remainder, []).append(frequency)
+    sweeps = []
+    for members in classes.values():
+        run_ = [members[0]]
+        for frequency in members[1:]:
+            if abs(frequency - run_[-1] - f_lo) < 1e-6 * frequency:
+                run_.append(frequency)
+            else:
+                sweeps.append(run_)
+                run_ = [frequency]
+        sweeps.append(run_)
+    return sweeps
 
 
 # LO DRIVE AT THE SWITCHES
 
-LO_SETTLE = 200e-9
+# The gate bias nets settle within 1 mV about 300 ns after the LO starts at ss_cold.
+LO_SETTLE = 300e-9
 LO_PERIODS = 121   # 50 ns at 2.42 GHz
 LO_SAMPLES = 256
+LO_STEP = 4e-12
 
 
-def lo_drive(corner, tag):
-    """Gate and channel waveforms of the switches over one LO period, averaged over the last
-    121 periods of a run with the LO alone (HL, RF idle)."""
+def lo_run(corner, tag):
+    """Gate and channel waveforms of the switches over the last 121 LO periods of a run with
+    the LO alone (HL, RF idle), on a uniform time grid."""
     stop = LO_SETTLE + LO_PERIODS / F_LO
     nodes = {name: gate for name, (_, gate, _) in SWITCHES.items()}
     nodes.update({name: QUAD_NODES[name] for name in ("sp", "sn", "xp", "xn")})
     saves = " ".join(_vector(node) for node in nodes.values())
     lets = "\n".join(f"let {name} = {_vector(node)}" for name, node in nodes.items())
-    control = (f"tran 2p {stop:.9g} {LO_SETTLE:.9g} 2p\nlinearize {saves}\n{lets}\n"
+    control = (f"tran {LO_STEP:.9g} {stop:.9g} {LO_SETTLE:.9g} {LO_STEP:.9g}\nlinearize {saves}\n{lets}\n"
                f"wrdata lo_{tag}.txt {' '.join(nodes)}\n")
     body = mixer_fixture(1, 0, lo_on=True) + f"\n.save {saves}\n"
     run(corner, f"lo_{tag}", deck(corner, f"LO drive at the quad, {tag}", body, control))
     rows = table(corner, f"lo_{tag}.txt")
-    time = rows["time"] if "time" in rows else next(iter(rows.values()))
-    phase = ((time - LO_SETTLE) * F_LO) % 1.0
+    if "time" not in rows:
+        raise ValueError(f"lo_{tag}.txt: no time column")
+    return rows, list(SWITCHES) + ["sp", "sn", "xp", "xn"]
+
+
+def lo_drive(corner, tag, rows=None):
+    """The LO run folded into one period of LO_SAMPLES points, each point the mean of its phase."""
+    if rows is None:
+        rows, _ = lo_run(corner, tag)
+    phase = ((rows["time"] - LO_SETTLE) * F_LO) % 1.0
     bins = np.minimum((phase * LO_SAMPLES).astype(int), LO_SAMPLES - 1)
+    count = np.bincount(bins, minlength=LO_SAMPLES)
+    if np.any(count == 0):
+        raise ValueError(f"lo_{tag}.txt: too few time points to fill one LO period")
     drive = {}
-    for name in nodes:
-        total = np.bincount(bins, weights=rows[name], minlength=LO_SAMPLES)
-        count = np.bincount(bins, minlength=LO_SAMPLES)
-        if np.any(count == 0):
-            raise ValueError(f"lo_{tag}.txt: too few time points to fill one LO period")
-        drive[name] = total / count
+    for name in list(SWITCHES) + ["sp", "sn", "xp", "xn"]:
+        drive[name] = np.bincount(bins, weights=rows[name], minlength=LO_SAMPLES) / count
     return drive
+
+
+def duty_pct(samples):
+    """Share of a uniformly sampled gate waveform above its own mean. A gate that sits still
+    reads a duty too, so its swing must be held apart from this."""
+    samples = np.asarray(samples, dtype=float)
+    return 100 * np.mean(samples > np.mean(samples))
 
 
 # NOISE DENSITIES

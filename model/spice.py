@@ -85,23 +85,59 @@ def deck(corner, title, body, control):
     ])
 
 
-def run(corner, name, text):
-    """Run one deck in the corner's folder and fail on any ngspice error."""
+# Phrases anywhere in a line of an ngspice log that mean the run did not do what the deck asked
+LOG_FAILURES = ("simulation interrupted", "no such vector", "timestep too small", "no such command",
+                "aborted", "undefined parameter", "unable to open")
+
+
+def check_log(name, log_text, returncode, log_path):
+    """Raise SimulationError for a non-zero exit or a log line that reports a failure."""
+    bad = [line.strip() for line in log_text.splitlines()
+           if line.lower().startswith(("error", "fatal"))
+           or any(phrase in line.lower() for phrase in LOG_FAILURES)]
+    if returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit {returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({detail}); see {log_path}")
+
+
+class Run:
+    """One ngspice run going on in the background, in the corner's folder."""
+
+    def __init__(self, name, path, log, folder):
+        self.name, self.path, self.log = name, path, log
+        self.process = subprocess.Popen(["ngspice", "-b", "-o", log, path], cwd=folder,
+                                        stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                                        stderr=subprocess.DEVNULL)
+
+    def finish(self):
+        """Wait for the run and fail on any ngspice error. Returns the log's path."""
+        returncode = self.process.wait()
+        try:
+            with open(self.log, errors="replace") as handle:
+                text_log = handle.read()
+        except FileNotFoundError:
+            raise SimulationError(f"{self.name}: ngspice wrote no log (exit {returncode})") from None
+        check_log(self.name, text_log, returncode, self.log)
+        return self.log
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def start(corner, name, text):
+    """Start one deck in the corner's folder; finish() waits for it and checks its log."""
     path = os.path.join(corner.folder, f"{name}.sp")
     log = os.path.join(corner.folder, f"{name}.log")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=corner.folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    with open(log, errors="replace") as handle:
-        text_log = handle.read()
-    bad = [line for line in text_log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "no such vector" in line.lower() or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit {result.returncode}"
-        raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
-    return log
+    return Run(name, path, log, corner.folder)
+
+
+def run(corner, name, text):
+    """Run one deck in the corner's folder and fail on any ngspice error."""
+    return start(corner, name, text).finish()
 
 
 def table(corner, name):

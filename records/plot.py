@@ -12,18 +12,19 @@ import matplotlib.pyplot as plt
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ff_hot")
-MODES = ("hl", "hg")
-LEVELS_DBM = (-35, -30, -25, -20, -15, -10)   # as in the Makefile's two-tone target
+MODES = {"hl": 1, "hg": 0}   # mode: LIN_EN
+LEVELS_DBM = (-45, -40, -35, -30, -25, -20, -15, -10)   # as in the Makefile's two-tone target
 BAND_HZ = (0.8e9, 1.2e9, 1.6e9, 2.0e9, 2.4e9)  # as in the Makefile's band target
-BAND_LEVEL_DBM = -25
+BAND_LEVEL_DBM = -20   # the two_tone deck's own level
 SWEEP_HZ = 2.4e9
-COLUMNS = ("corner", "mode", "level_dbm", "rf_ghz", "pin_dbm", "out_dbm", "im3_dbm", "iip3_dbm", "gain_db", "status", "run")
+COLUMNS = ("corner", "mode", "level_dbm", "rf_ghz", "pin_dbm", "out_dbm", "im3_dbm", "iip3_dbm", "gain_db", "im3_slope", "status", "run")
 MODEL_FIGURES = ("cg_hl_db", "cg_hg_db", "iip3_hl_dbm", "iip3_hg_dbm")
 COLOURS = {"hl": "tab:blue", "hg": "tab:red"}
 MARKERS = {"hl": ("o", "s"), "hg": ("x", "+")}
 LINES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 UNITS = ("pin_dbm is the available power of the first tone; out_dbm and im3_dbm are the IF amplitudes of the first tone "
-         "and of the worse IM3 product as dBm in 50 ohm, so gain_db = out_dbm - pin_dbm; iip3_dbm is the worse product's")
+         "and of the worse IM3 product as dBm in 50 ohm, so gain_db = out_dbm - pin_dbm; iip3_dbm is the worse product's; "
+         "im3_slope is the growth of im3_dbm per dB of pin_dbm between the levels 5 dB below and above, where both ran")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -88,7 +89,7 @@ def read_record(out, bench="two_tone"):
             continue
         params = last_params(os.path.join(run, "run.sp"))
         log = os.path.join(run, "run.log")
-        runs[(corner, round(params["ptone"], 3), round(params["frf"] / 1e6))] = {
+        runs[(corner, round(params["ptone"], 3), round(params["frf"] / 1e6), round(params["lin"]))] = {
             "folder": os.path.relpath(run, ROOT),
             "figures": printed(log) if os.path.exists(log) else {},
             "netlist": netlist_of(run),
@@ -101,15 +102,15 @@ def read_record(out, bench="two_tone"):
 def rows_of(runs, points):
     rows = []
     for corner, ptone, frf in points:
-        run = runs.get((corner, ptone, round(frf / 1e6)))
-        for mode in MODES:
+        for mode, lin in MODES.items():
+            run = runs.get((corner, ptone, round(frf / 1e6), lin))
             row = {"corner": corner, "mode": mode.upper(), "level_dbm": f"{ptone:g}", "rf_ghz": f"{frf / 1e9:.3f}"}
             if run is None:
                 rows.append(row | {"status": "failed: no run", "run": ""})
                 continue
             figures = run["figures"]
-            names = {"pin_dbm": "pin1_dbm", "out_dbm": f"out_{mode}_dbm", "im3_dbm": f"im3_{mode}_dbm",
-                     "iip3_dbm": f"iip3_{mode}_dbm", "gain_db": f"tone_gain_{mode}_db"}
+            names = {"pin_dbm": "pin1_dbm", "out_dbm": "out_dbm", "im3_dbm": "im3_dbm",
+                     "iip3_dbm": "iip3_dbm", "gain_db": "tone_gain_db"}
             missing = [name for name in names.values() if name not in figures]
             if run["error"] or missing:
                 if run["error"]:
@@ -121,6 +122,17 @@ def rows_of(runs, points):
                 rows.append(row | {"status": status, "run": run["folder"]})
                 continue
             rows.append(row | {column: f"{figures[name]:.3f}" for column, name in names.items()} | {"status": "ok", "run": run["folder"]})
+    return rows
+
+
+def add_slopes(rows):
+    """IM3 growth per dB of input over the levels 5 dB either side of each row, same corner and mode."""
+    good = {(row["corner"], row["mode"], float(row["level_dbm"])): row for row in rows if row["status"] == "ok"}
+    for (corner, mode, level), row in good.items():
+        below, above = good.get((corner, mode, level - 5)), good.get((corner, mode, level + 5))
+        if below and above:
+            rise = float(above["im3_dbm"]) - float(below["im3_dbm"])
+            row["im3_slope"] = f"{rise / (float(above['pin_dbm']) - float(below['pin_dbm'])):.2f}"
     return rows
 
 
@@ -241,7 +253,7 @@ def main(argv=None):
 
     # TWO-TONE SWEEP
     sweep_points = [(corner, float(level), SWEEP_HZ) for corner in CORNERS for level in LEVELS_DBM]
-    sweep_rows = rows_of(sweep_runs, sweep_points)
+    sweep_rows = add_slopes(rows_of(sweep_runs, sweep_points))
     sweep_line = provenance(arguments.two_tone, sweep_runs, "make two-tone")
     write_table(os.path.join(arguments.records, "two_tone.csv"), sweep_line, sweep_rows)
 

@@ -6,11 +6,12 @@ import pytest
 
 from model import polyfit
 from model.chain import Responses, noise_figure, worse
-from model.bench import hl_deck, printed_figures
+from model.bench import bench_deck, printed_figures
 from model.iip2 import iip2_dbm
 from model.quad import Quad, conversion_matrix, harmonics_of, waveform_of
+from model.sims import HARMONICS
 from model.spectrum import Series, polynomial
-from model.spice import Corner, SimulationError, table
+from model.spice import Corner, SimulationError, check_log, table
 from model.wrdata import WrdataError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -114,6 +115,37 @@ def test_resistive_source_converts_by_two_over_pi():
     solution = quad.solve(-0.99, {("sp", 0): 0.5, ("sn", 0): -0.5})
     converted = abs(solution[("xp", -1)] - solution[("xn", -1)])
     assert converted == pytest.approx(2 / math.pi, rel=1e-3)
+
+
+def square_wave_coefficient(m, samples=1024):
+    """Fourier coefficient m of square_quad's sampled 0/1 wave, as a geometric sum."""
+    if m % samples == 0:
+        return 0.5
+    step = np.exp(-2j * np.pi * m / samples)
+    return (1 - step ** (samples // 2)) / (1 - step) / samples
+
+
+def test_resistive_source_at_the_model_harmonic_count():
+    # In differential mode XP follows S u and (1 + R/2) u - (R/2) k S^2 u = e0/2, with S the
+    # Toeplitz matrix of s = 2a - 1 and k = Z/(1 + Z) for the 1e12 ohm IF side. Cut to 11
+    # harmonics S^2 is not the identity, so the source resistance shows and the conversion
+    # falls to about 0.976 of 2/pi.
+    resistance, open_if = 1000.0, 1e12
+    quad = square_quad(resistance, HARMONICS)
+    solution = quad.solve(-0.99, {("sp", 0): 0.5, ("sn", 0): -0.5})
+    converted = abs(solution[("xp", -1)] - solution[("xn", -1)])
+
+    orders = range(-HARMONICS, HARMONICS + 1)
+    wave = {m: 2 * square_wave_coefficient(m) - (m == 0) for m in range(-2 * HARMONICS, 2 * HARMONICS + 1)}
+    commutator = np.array([[wave[row - column] for column in orders] for row in orders])
+    follow = open_if / (1 + open_if)
+    system = (1 + resistance / 2) * np.eye(len(orders)) - resistance / 2 * follow * commutator @ commutator
+    drive = np.zeros(len(orders))
+    drive[HARMONICS] = 0.5
+    expected = abs(2 * follow * (commutator @ np.linalg.solve(system, drive))[HARMONICS - 1])
+
+    assert converted == pytest.approx(expected, rel=1e-9)
+    assert converted / (2 / math.pi) == pytest.approx(0.9762, abs=5e-4)
 
 
 def test_swapped_lo_phase_inverts_the_output():
@@ -233,6 +265,32 @@ def test_table_garbled():
         table(Folder, "ac_garbled.txt")
 
 
+def log_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+@pytest.mark.parametrize("name, phrase", [
+    ("ngspice_no_such_command.log", "no such command"),
+    ("ngspice_aborted.log", "aborted"),
+    ("ngspice_undefined_parameter.log", "undefined parameter"),
+    ("ngspice_unable_to_open.log", "unable to open"),
+])
+@pytest.mark.parametrize("case", [str, str.upper], ids=["as_written", "upper"])
+def test_log_check_refuses_a_failed_run(name, phrase, case):
+    with pytest.raises(SimulationError, match=f"(?i){phrase}"):
+        check_log("op_hl", case(log_case(name)), 0, name)
+
+
+def test_log_check_refuses_a_nonzero_exit():
+    with pytest.raises(SimulationError, match="exit 1"):
+        check_log("op_hl", log_case("ngspice_clean.log"), 1, "ngspice_clean.log")
+
+
+def test_log_check_passes_a_clean_run():
+    assert check_log("ac_hl_off", log_case("ngspice_clean.log"), 0, "ngspice_clean.log") is None
+
+
 def test_corner_outside_signoff_fails():
     with pytest.raises(SimulationError, match="SIGNOFF_DIR"):
         Corner({})
@@ -240,25 +298,28 @@ def test_corner_outside_signoff_fails():
 
 # TRANSISTOR TWO-TONE OF THE MODEL BENCH
 
-def test_hl_deck_runs_hl_alone_at_the_corner_supply():
+def test_bench_deck_sets_parameters_and_corner_supply():
     lines = ["Two-tone", ".include ../cells/gm.spice", ".include ../cells/mixer.spice",
-             ".include balun.inc", ".param vdd=1.8 lin=1", ".control", "foreach mode 1 0", "end", ".endc"]
-    text = hl_deck(lines, "/h.spice", "/n.spice", 1.71).splitlines()
+             ".include balun.inc", ".param vdd=1.8 lin=1 ptone=-20", ".param other=1", ".control", ".endc"]
+    text = bench_deck(lines, "/h.spice", "/n.spice", 1.71, lin=0).splitlines()
     assert text[:3] == ["Two-tone", ".include /h.spice", ".include /n.spice"]
     assert not any("gm.spice" in line for line in text)
-    assert "foreach mode 1" in text and "foreach mode 1 0" not in text
-    assert text.index(".param vdd=1.71") == text.index(".param vdd=1.8 lin=1") + 1
+    assert text.index(".param vdd=1.71 lin=0") == text.index(".param vdd=1.8 lin=1 ptone=-20") + 1
 
 
-def test_hl_deck_without_mode_loop_fails():
-    with pytest.raises(SimulationError, match="mode loop"):
-        hl_deck(["Two-tone", ".control", ".endc"], "/h", "/n", 1.8)
+@pytest.mark.parametrize("lines, message", [
+    (["Two-tone", ".param ptone=-20", ".control", ".endc"], "no .param line sets vdd"),
+    (["Two-tone", ".param vdd=1.8", ".control", ".endc"], "sets no lin"),
+])
+def test_bench_deck_refuses_a_deck_it_cannot_set(lines, message):
+    with pytest.raises(SimulationError, match=message):
+        bench_deck(lines, "/h", "/n", 1.8, lin=1)
 
 
 def test_printed_figures_reads_and_refuses():
-    figures = printed_figures(os.path.join(CASES, "two_tone_hl.log"), ("iip3_hl_dbm", "tone_gain_hl_db"))
-    assert figures == {"iip3_hl_dbm": 5.6327, "tone_gain_hl_db": 13.14}
+    figures = printed_figures(os.path.join(CASES, "two_tone.log"), ("iip3_dbm", "tone_gain_db"))
+    assert figures == {"iip3_dbm": 5.6327, "tone_gain_db": 13.14}
     with pytest.raises(SimulationError, match="pin1_dbm not printed"):
-        printed_figures(os.path.join(CASES, "two_tone_hl.log"), ("pin1_dbm",))
+        printed_figures(os.path.join(CASES, "two_tone.log"), ("pin1_dbm",))
     with pytest.raises(SimulationError, match="reads 'nan'"):
-        printed_figures(os.path.join(CASES, "two_tone_garbled.log"), ("iip3_hl_dbm",))
+        printed_figures(os.path.join(CASES, "two_tone_garbled.log"), ("iip3_dbm",))

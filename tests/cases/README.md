@@ -4,4 +4,5 @@
 
 - `garbled_text.txt`, `garbled_columns.txt`, `garbled_nan.txt` and `empty.txt` are the broken inputs that the wrdata reader must refuse.
 - `ac_point.txt` is one .ac point in the named-column form that the model's decks write, and `ac_garbled.txt` the same with a value that is not a number.
-- `two_tone_hl.log` holds the lines of an ngspice log that the model bench reads after its own two-tone run, and `two_tone_garbled.log` a log whose figure is not finite.
+- `two_tone.log` holds the lines of an ngspice log that the model bench reads after one of its transistor two-tone runs, and `two_tone_garbled.log` a log whose figure is not finite.
+- `ngspice_clean.log` is the log of a run that went through, which the log check in `model.spice` must pass. Each of `ngspice_no_such_command.log`, `ngspice_aborted.log`, `ngspice_undefined_parameter.log` and `ngspice_unable_to_open.log` stops on the failure its name gives, with no line that starts with "Error", so the check must refuse it on that phrase alone.
