@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. The review of the first landed circuit added R11 to R16 and the review of the revised plan R17 to R21. D1 was found while redesigning. "Exists" says whether the covering run is in the project now. Figures in the last column name their run and say whether they come from the schematic or from the extracted gm and quad.
+The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. The review of the first landed circuit added R11 to R16, the review of the revised plan R17 to R21, the review of the third landing R22 to R30 and R36, and the review of the fourth-design plan R35; R31 to R34 of that review come with the fourth linearisation design. D1 was found while redesigning, and D2 while repairing the benches. "Exists" says whether the covering run is in the project now. Figures in the last column name their run and say whether they come from the schematic or from the extracted gm and quad.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The plan was reviewed before design work by reviewers who read only the specific
      - An RF gain taken with the quad held on reads 2 to 11 dB below the switching quad.
      - The model takes the Gm stage's Thevenin source with the quad held off and commutates it by the harmonic sum.
      - ``model_agreement`` at three corners; a pytest in which a resistive source gives 2/pi.
-     - yes: the model's Thevenin source sits at SP/SN with the switches off, and its gain is within 0.41, 0.73 and 0.24 dB of the transient at tt, ss_cold and ff_hot (``signoff sim ... model``, extracted); the 2/pi case passes
+     - yes: the model's Thevenin source sits at SP/SN with the switches off, and its gain is held against ``conv_gain``'s own settled run at -30 dBm (R24), 0.08, 0.08 and 0.07 dB at tt, ss_cold and ff_hot (``model``, extracted, CI); the pytest case with a resistive source and ideal switches runs at the model's own 11 LO harmonics, where it gives 0.976 of 2/pi (0.9996 at 81 harmonics), and known-answer cases run the whole ``chain`` (R28)
    * - R3
      - high
      - A DC fit of the IF amplifier sees only its own loads, since the 1 kohm is AC-coupled, so its gain reads 2 to 4 dB high.
@@ -69,9 +69,9 @@ The plan was reviewed before design work by reviewers who read only the specific
    * - R10
      - medium
      - The IF amplifier's own offset and the common-mode IM2 of both pairs set IIP2, and neither is in a model fed only by switch and load mismatch.
-     - The IIP2 model takes each sample's IF amplifier fit and common-mode transfer; the IF pair is sized for an offset sigma of at most 2.9 mV.
+     - The IIP2 model takes each sample's own fits of every device, the IF amplifier's offset acting through its fit, and the sample's switch mismatch in the quad's solution; it prints the common-mode to differential transfer at 20 MHz beside its terms, and does not use it. The IF pair is sized for an offset sigma of at most 2.9 mV.
      - ``iip2`` with its terms.
-     - yes: worst of 20 samples +42.0 dBm (model, extracted fits), set by the IF amplifier's term in the sample with the largest offset
+     - yes: worst of 20 samples +40.6 dBm (model, extracted fits, CI), set by the IF amplifier's term in the sample with the largest offset; a known-answer case runs ``iip2.terms`` on a synthetic mixer (R28)
    * - S1
      - high
      - With the quad running, DP/DN carry the commutated IF voltage, so an aux sized for 8g3 = c1^3 g3c with the quad off cancels only about 40% of the main pair's IM3.
@@ -87,9 +87,9 @@ The plan was reviewed before design work by reviewers who read only the specific
    * - S3
      - medium
      - IM2 read at 1 MHz is filtered by the IF coupling high-pass, so IIP2 reads high; the harmful product lands at the 20 MHz IF.
-     - The IIP2 record uses tones 20 MHz apart (2.395 and 2.415 GHz) and the model's common-mode transfer at 20 MHz.
+     - The IIP2 record uses tones 20 MHz apart (2.395 and 2.415 GHz), so the model's IM2 falls at 20 MHz; the common-mode to differential transfer at 20 MHz is printed, not used.
      - ``ifamp_op`` prints the gain at 1 MHz beside 20 MHz; ``iip2``.
-     - yes: the case holds (5.33 against 7.83 dB at tt, so 2.5 dB of a 1 MHz product is lost); ``iip2`` uses 2.395 and 2.415 GHz
+     - yes: the case holds, and more so since the input corner moved to about 2 MHz for settling (D2): -0.69 against 5.64 dB at tt (``ifamp_op``, schematic); ``iip2`` uses 2.395 and 2.415 GHz
    * - S4
      - medium
      - A model IIP3 from the main, aux and IF pairs alone leaves out the quad's own third-order term.
@@ -168,3 +168,75 @@ The plan was reviewed before design work by reviewers who read only the specific
      - Each gate is biased from a one-finger replica on the opposite input, so it follows the sources' common mode. An aux fed from its drain still cannot cancel the rest, whose IM3 phasor lies off the drain axis.
      - ``two_tone``; the three records in ``doc/attempts``.
      - yes: HL IIP3 +5.4 to +7.4 dBm at the three corners against +2.1, -1.1 and +4.4 dBm landed (schematic)
+   * - R22
+     - high
+     - LIN_EN gains almost nothing (-0.08 dB model, 0.11 dB transient at tt on the third landing), because the back end's shares hold the mixer near +9 dBm even with the Gm stage's IM3 removed.
+     - The fourth linearisation design, measured first as phasors (R31 to R35). Not built yet.
+     - The model's breakdown in both modes; a fourth record in ``doc/attempts``.
+     - no: ``iip3_gain`` and ``iip3_tran_gain`` stand in the pending list with the three records of ``doc/attempts``; 0.06 dB at tt on the transistors at -20 dBm a tone and -0.07 dB in the model (CI)
+   * - R23
+     - high
+     - ``startup_lo`` sliced the gate with a clipped ramp about its bias, so a gate sitting still read exactly 50 %.
+     - The gate is sliced at its own mean, and the own row ``startup_lo_swing`` holds its peak-to-peak swing at 1.2 V or more.
+     - ``startup`` at three corners; planted fault ``lo_selfbias_open`` (self-bias resistor opened), which must fail ``startup_lo_swing``.
+     - yes: the opened copy read 42.7, 39.5 and 42.5 % of duty and 1 uV of swing at tt, ss_cold and ff_hot (schematic); in CI the swing reads 1.68, 1.65 and 1.74 V at tt, ss_cold and ff_hot and the planted fault fails the row
+   * - R24
+     - medium
+     - ``model_agreement`` held the model's small-signal gain against the two-tone's tone gain at -15 dBm, 0.2 to 0.8 dB compressed.
+     - The model bench runs ``conv_gain``'s deck at -30 dBm with its window after 400 ns and holds the model against that.
+     - ``model`` at three corners.
+     - yes: 0.08, 0.08 and 0.07 dB at tt, ss_cold and ff_hot (``model``, extracted, CI)
+   * - R25
+     - medium
+     - Windows opened while the bias still moved: the quad gate bias nets settled over microseconds at ss_cold, the channel in about 200 ns, the IF amplifier's input in about 0.3 us, and the drift read as a component at the IM3 frequencies that grows 1:1 with the tones.
+     - A replica on each gate bias net with no pass gate, 4.9 kohm channel resistors, 26 kohm IF input bias resistors (D2); every window opens after 400 ns; IIP3 read at -20 dBm a tone, where the products grow 3:1 within 0.3 at every corner.
+     - ``conv_gain``, the two-tone inside ``model``; ``make two-tone`` from -45 to -10 dBm (design notes, Settling after the LO starts and Two-tone level).
+     - yes: slopes 3.11, 2.98 and 3.15 at -20 dBm in HL at tt, ss_cold and ff_hot (extracted); below -30 dBm a second component from the LO buffer's drive remains, at least 30 dB under the products at -20 dBm
+   * - R26
+     - medium
+     - LO_HOLD asserted with the LO running put about 2.6 V on the held-on quad gates at ff_hot.
+     - LO_HOLD stops the LO buffer's drive: its taper is a NAND with the buffer's own inverse of LO_HOLD.
+     - Own row ``hold_gate_peak`` (at most 1.99 V at ff_hot) from ``hold``.
+     - yes: 2.60 V on the landed cells, 1.892 V at ff_hot (CI) now (extracted)
+   * - R27
+     - medium
+     - ``startup`` turned the IF mirror's current into the master current with a constant left from an older mirror, and held only a ratio.
+     - The factor comes from the devices' widths; the own row ``startup_master`` holds the master current at 10 uA or more.
+     - ``startup`` at three corners.
+     - yes: 24.7, 15.8 and 37.8 uA at tt, ss_cold and ff_hot (CI, schematic bias)
+   * - R28
+     - medium
+     - No pytest case called the code that makes the gated figures, and six slips on a copy left every case passing; the runner took a log with "no such command".
+     - Known-answer cases through ``chain``, ``iip2.terms`` and ``noise_figure`` on a synthetic mixer, each with a sign-flipped and a factor-of-2 variant; canned bad logs and a non-zero exit.
+     - pytest (``tests/test_model_known.py``, ``tests/test_model_chain.py``).
+     - yes: each of the six slips fails at least one case (design notes, Model tests); the cases also found the upper sideband of 5 f_LO missing from the noise estimate, now mended
+   * - R29
+     - low
+     - The 2/pi case ran 81 LO harmonics while the model runs 11, and the table's wording for R2, R6, R10 and S3 ran ahead of the code.
+     - The case runs at the model's own count and says what it gives; the rows are reworded.
+     - pytest.
+     - yes: 0.976 of 2/pi at 11 harmonics
+   * - R30
+     - high
+     - A whole ``.ci/run`` took 49 minutes on 8 cores in its record and 101 minutes, failing, at review, with the two-tone and one iip2 sample timed out; 252 CPU-minutes cannot fit a 2-core machine.
+     - Each two-tone mode is its own ngspice run inside the model bench, which no longer runs its own third copy; 4 ps steps, windows after 400 ns, one .ac sweep for each run of LO sidebands, the mismatch figures taken from the iip2 samples' own runs.
+     - ``.ci/run`` on a clean clone, its time in the README.
+     - yes: 22.4 minutes of wall time and 126 CPU-minutes on a clean clone on the 8-core machine, every row judged at every corner it names (README)
+   * - R35
+     - medium
+     - ``two_tone`` ran both modes in one deck, 24 CPU-minutes a corner and 38 once its window opened after the bias settled.
+     - One ngspice run a mode and corner of about 4 CPU-minutes; the bias settles in about 300 ns (R25). No trim is searched yet.
+     - ``.ci/run`` time in the README.
+     - yes, for the two-tone; the trim target belongs to the fourth linearisation design and does not exist
+   * - R36
+     - low
+     - ``make conv-gain`` on a fresh clone stopped with "there is no file build/layout/gm.gds".
+     - Every simulation target depends on ``layout``.
+     - ``make conv-gain`` on a fresh clone.
+     - yes: ``make conv-gain`` draws the layout first; run on a fresh clone, it ended with the conversion gain at tt
+   * - D2
+     - medium
+     - Once the quad's bias settled quickly, the IF amplifier's input coupling (3 pF into 50 kohm to an 8 kohm VCM) still moved the IM3 products by up to 0.45 dB between windows opening at 0.4 and 1.0 us (ss_cold, -25 dBm, schematic).
+     - Input bias resistors of 26 kohm; the input corner moves from about 1 to about 2 MHz.
+     - Design notes, Settling after the LO starts.
+     - yes: within 0.1 dB for every window from 0.4 to 2.0 us (schematic)

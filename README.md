@@ -17,7 +17,8 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
              degeneration, res_high_po loads and bleed -> IFP/IFN
   LOP/LON -> lobuf: self-biased inverter chains -> quad gates
   bias:  beta multiplier with start-up; IGM1/IGM2, VGA, VGQA/VGQB, VQCH, IBIF
-         LO_HOLD holds the quad in one state for .ac and .noise
+         LO_HOLD holds the quad in one state for .ac and .noise and stops
+         the LO buffer's drive
 ```
 
 | Cell | File | Contents |
@@ -26,7 +27,7 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 | gm | `cells/gm.spice`, `layout/gm.tcl` | main pair and its gate replicas, cross-coupling, drain loads, aux pair |
 | quad | `cells/quad.spice`, `layout/quad.tcl` | switches, RF and LO coupling, gate and channel bias |
 | ifamp | `cells/ifamp.spice` | hold capacitance, input coupling, pair, replica, loads |
-| lobuf | `cells/lobuf.spice` | two inverter chains and their antiphase hold |
+| lobuf | `cells/lobuf.spice` | two inverter chains, their antiphase hold and the hold input |
 | bias | `cells/bias.spice` | beta multiplier, replicas, LIN_EN and LO_HOLD switching |
 | startup | `cells/startup.spice` | start-up injector of the beta multiplier |
 | lt | `cells/lt.spice` | lumped centre-tapped input inductor |
@@ -39,33 +40,33 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 | LOP, LON | input | LO, 0 dBm differential, AC-coupled inside |
 | IFP, IFN | output | IF, differential, into 1 kohm and 2 pF per side |
 | LIN_EN | input | 1 for HL, 0 for HG |
-| LO_HOLD | input | 0 in operation, 1 holds the LOP switches on and the LON switches off |
+| LO_HOLD | input | 0 in operation; 1 holds the LOP switches on and the LON switches off and stops the LO buffer's drive to the quad, so the LO may keep running |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes, with the model's stage breakdown, the IIP2 of each mismatch sample, the noise estimate, the plots and the layout. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). Transistor figures come from `signoff run` on the three configurations in `signoff/` (CI); in `mixer.toml` the drawn cells gm and quad are extracted (capacitance only) and the other blocks are schematic. Model figures come from the command benches `model` and `iip2` of `mixer.toml`, which simulate the same netlist.
+The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes, with the model's stage breakdown, the IIP2 of each mismatch sample, the noise estimate, the plots and the layout. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). Transistor figures come from `signoff run` on the three configurations in `signoff/` (CI); in `mixer.toml` the drawn cells gm and quad are extracted (capacitance only) and the other blocks are schematic. The command bench `model` runs the model and, beside it, the transistor two-tone in both modes and `conv_gain`'s deck on the same netlist; `iip2` runs the model on each mismatch sample and reads the sample's own IF offset and LO duty.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
-| Conversion gain, HL | at least 10 dB | 13.44 | 13.42 | 13.24 | extracted, `conv_gain` |
-| S11, 0.8 to 2.5 GHz, quad held | at most -8 dB | -10.35 | -9.58 | -11.17 | extracted, `s11` |
-| IIP3, HL | at least -2 dBm | +5.69 | +3.13 | +7.35 | model, `model` |
-| IIP3 improvement from LIN_EN | at least 4 dB | **-0.08** | | | model, `model`, unmet |
-| IIP2, HL, worst of 20 samples | at least +35 dBm | +42.0 | | | model, `iip2` |
-| Supply power, HL / HG | at most 20 mW | 13.91 / 13.85 | | | extracted, `power` |
-| Model gain against the transient | at most 1.0 dB | 0.41 | 0.73 | 0.24 | model, `model` |
-| Model IIP3 against the transient | at most 1.5 dB | 0.70 | 0.05 | 0.66 | model, `model` |
-| IIP3, HL, two-tone transient at -15 dBm a tone | at least -2 dBm | +4.98 | +3.08 | +6.69 | extracted, `two_tone` |
-| IIP3 improvement, two-tone transient | at least 4 dB | **0.11** | | | extracted, `two_tone`, unmet |
-| IF amplifier gain at 20 MHz | at least 7 dB | **5.67** | **5.01** | **6.20** | schematic ifamp, `ifamp_op`, unmet |
-| IF output offset, worst of 20 samples | at most 56 mV | **79.9** | | | extracted, `mismatch`, unmet |
-| DSB noise figure estimate (stretch) | at most 10 dB | **18.6** | | | model, `model`, unmet |
-| IIP2, worst of 20 samples (stretch) | at least +45 dBm | **+42.0** | | | model, `iip2`, unmet |
+| Conversion gain, HL | at least 10 dB | 12.96 | 12.76 | 12.94 | extracted, `conv_gain` |
+| S11, 0.8 to 2.5 GHz, quad held | at most -8 dB | -10.35 | -9.58 | -11.18 | extracted, `s11` |
+| IIP3, HL | at least -2 dBm | +5.72 | +3.34 | +7.34 | model, `model` |
+| IIP3 improvement from LIN_EN | at least 4 dB | **-0.07** | | | model, `model`, unmet |
+| IIP2, HL, worst of 20 samples | at least +35 dBm | +40.6 | | | model, `iip2` |
+| Supply power, HL / HG | at most 20 mW | 14.02 / 13.96 | | | extracted, `power` |
+| Model gain against `conv_gain`'s run | at most 1.0 dB | 0.08 | 0.08 | 0.07 | model against extracted, `model` |
+| Model IIP3 against the two-tone | at most 1.5 dB | 0.11 | 0.33 | 0.08 | model against extracted, `model` |
+| IIP3, HL, two-tone at -20 dBm a tone | at least -2 dBm | +5.61 | +3.01 | +7.42 | extracted, `model` |
+| IIP3 improvement, two-tone | at least 4 dB | **0.06** | | | extracted, `model`, unmet |
+| IF amplifier gain at 20 MHz | at least 7 dB | **5.64** | **4.98** | **6.15** | schematic ifamp, `ifamp_op`, unmet |
+| IF output offset, worst of 20 samples | at most 56 mV | **70.5** | | | extracted, `iip2`, unmet |
+| DSB noise figure estimate (stretch) | at most 10 dB | **19.1** | | | model, `model`, unmet |
+| IIP2, worst of 20 samples (stretch) | at least +45 dBm | **+40.6** | | | model, `iip2`, unmet |
 
-The other rows (start-up, stability, switch overdrive, main current, IF amplifier headroom, LO duty over mismatch, and the rows of `gm.toml` and `quad.toml`) are met at every corner and listed in the datasheet.
+The other rows (start-up with its swing and master-current floor, stability, switch overdrive, main current, IF amplifier headroom, the quad gates in hold with the LO running, LO duty over mismatch, and the rows of `gm.toml` and `quad.toml`) are met at every corner and listed in the datasheet.
 
-HL IIP3 clears -2 dBm by 5 dB or more at every corner in the model and on the transistors, but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The model agrees with the transistors' gain within 0.73 dB and with their HL IIP3 within 0.70 dB at every corner. Each unmet row stands in `signoff/pending` with its figure, so `signoff run` on `mixer.toml` ends SIGNOFF OPEN. Of those rows only `iip3_tran_gain`, and `iip3_gain`, which judges the same circuit through the model, carry three recorded attempts (`doc/attempts`). `ifamp_gain`, `if_offset_mismatch` and `main_current` at one crossing have no recorded redesign attempt yet and stand as open work; `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing. The project's review table is `doc/design_review.rst`.
+HL IIP3 clears -2 dBm by 5 dB or more at every corner in the model and on the transistors, but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The model agrees with the transistors' small-signal gain within 0.08 dB and with their HL IIP3 within 0.33 dB at every corner. The transistor two-tone reads IIP3 at -20 dBm a tone, the only level of the swept record at which the products grow 3:1 within 0.3 over 10 dB at every corner. Each unmet row stands in `signoff/pending` with its figure, so `signoff run` on `mixer.toml` ends SIGNOFF OPEN. Of those rows only `iip3_tran_gain`, and `iip3_gain`, which judges the same circuit through the model, carry three recorded attempts (`doc/attempts`). `ifamp_gain` and `if_offset_mismatch` have no recorded redesign attempt yet, and `main_current` at one crossing has one (`doc/attempts/main_current_1.md`); they stand as open work. `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing. The project's review table is `doc/design_review.rst`.
 
 ## Running it
 
@@ -83,8 +84,8 @@ Records and design runs that CI does not make:
 | Command | What it gives |
 |---|---|
 | `make model` | the model bench at the three corners, into `build/model` |
-| `make two-tone` | the two-tone bench swept from -35 to -10 dBm a tone at the three corners, into `build/records/two_tone` |
-| `make band` | the two-tone bench at RF of 0.8 to 2.4 GHz with the LO 20 MHz above, tt, into `build/records/band` |
+| `make two-tone` | the two-tone bench in both modes swept from -45 to -10 dBm a tone at the three corners, into `build/records/two_tone` |
+| `make band` | the two-tone bench in both modes at RF of 0.8 to 2.4 GHz with the LO 20 MHz above, -20 dBm a tone, tt, into `build/records/band` |
 | `make s11-record` | the S11 curves at the three corners, into `build/records/s11` |
 | `make records` | after the four above, `records/two_tone.csv`, `records/band.csv`, `doc/two_tone.png`, `doc/band.png` and `doc/s11.png` |
 | `make dc-fit` | the DC-fit residual table of the landed circuit |
@@ -94,22 +95,20 @@ Records and design runs that CI does not make:
 | `signoff sim signoff/mixer.toml lobuf --corner tt` | the LO buffer alone |
 | `signoff sim signoff/design/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high` | a bench at the crossings of the supply, temperature and passive ranges |
 
-`signoff sim` exits with an error on `make two-tone` and `make band` even when every run finishes, because it judges the unmet `iip3_tran_gain` row.
+Every simulation target draws the layout first, so each works on a fresh clone. `make model` exits with an error even when every run finishes, because `signoff sim` judges the unmet `iip3_gain` and `iip3_tran_gain` rows.
 
-CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` on the 8-core development machine, with the landed schematic unless marked:
+## CI time
 
-| Bench | CPU time |
-|---|---|
-| model, gm and quad extracted | 12.2 min |
-| iip2, 2 samples, gm and quad extracted | 6.0 min in all, 3.0 min a sample |
-| two_tone | 11.5 min |
-| mismatch, 20 samples, gm and quad extracted, 200 ns transient | 28 min in all, 84 s a sample |
-| startup | 63 s |
-| conv_gain | 59 s |
-| power | 16 s |
-| ifamp_op | 4 s |
-| dc_fit | 3.5 s |
-| s11 | 1.3 s |
-| stability | 1.3 s |
+CPU time of one run of each bench, measured with `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` (gm and quad extracted) with nothing else running on the 8-core development machine. The last column is what `.ci/run` runs of it, every configuration and planted fault counted.
 
-`signoff run` runs the corners and samples side by side. With gm and quad extracted and the machine loaded, one two_tone run or one model run can take over 20 minutes of wall time, so both benches are allowed 45 minutes. A whole `.ci/run` on a clean clone of the commit that added the model took 49.3 min of wall time and 252 min of CPU on the 8-core machine: 35 min for the specification of `mixer.toml`, whose longest paths are the three two_tone runs, then 12 min for its planted faults, of which the model fault reruns the model bench at three corners. That is over the 30 minutes that CI aims at.
+| Bench | CPU time of one run | Runs in CI |
+|---|---|---|
+| model (the model's fits, .ac, .noise and LO runs, and the HL and HG two-tone and conv_gain transients it starts beside them) | 11.0 min (233 s wall, four ngspice runs at once) | 3, and 3 more for the model fault |
+| iip2 (one mismatch sample) | 1.4 min | 20 |
+| power | 2.1 min | 1 |
+| conv_gain | 1.4 min | 3 in `mixer.toml`; 3 in `quad.toml` and 3 more for its fault |
+| startup | 0.7 min | 3, and 3 more for each of two faults |
+| hold, ifamp_op | 0.2 min each | 1 and 3 |
+| s11, stability | under 0.1 min each | 3 each |
+
+A two-tone run in one mode is about 4 CPU-minutes of the model bench's time (1.4 us at a 4 ps step, extracted). The whole of `.ci/run` on a clean clone with an empty HOME took 22.4 minutes of wall time and 126 CPU-minutes on that machine (7522 s user, 59 s system): `mixer.toml` 662 s for its rows and 527 s for its three planted faults, `quad.toml` 73 s and 71 s, `gm.toml` a few seconds. The model fault, which reruns the model bench at three corners, is the largest single item at about 36 CPU-minutes. On 2 cores the same work needs about 63 minutes, inside CI's 120. Every bench's time limit in `signoff/mixer.toml` is at least twice its wall time in that run; the model bench's 30 minutes is four times it. `doc/design_notes.md` (section CI time) gives each run's wall time in CI.

@@ -2,6 +2,155 @@
 
 These notes keep what we measured while designing, each design failure with its cause and fix, and the runs that made every figure. Each figure says whether it comes from the schematic, from the extracted layout of gm and quad, or from the model. The sections on the landed circuit describe the first schematic and are kept as they were measured.
 
+## Settling after the LO starts
+
+Every transient starts from the operating point with the LO idle, and the LO starts at t = 0. The bias nets that the LO disturbs must settle before a window opens, or the gain drifts inside the window and the drift shows as sidebands of the tones, which land on the IM3 frequencies and grow 1:1 with the tones.
+
+### What moved on the landed circuit
+
+Run: a design deck not kept in the project, a copy of the `two_tone` deck that runs 4 us at 4 ps and saves the bias nets, on a scratch configuration that includes `signoff/mixer.toml`, `signoff sim ... --schematic --corner ss_cold,tt --at ptone=-35,-25`. The table gives the mean of each net over successive 250 ns blocks against its mean over the last block, HL, ss_cold, -35 dBm a tone.
+
+| Block (us) | 0 to 0.25 | 0.25 to 0.5 | 0.5 to 0.75 | 0.75 to 1.0 | 1.0 to 1.25 | 1.5 to 1.75 | 2.0 to 2.25 | 2.5 to 2.75 |
+|---|---|---|---|---|---|---|---|---|
+| VGQA (mV) | -174 | -69 | -38 | -24 | -16 | -7.2 | -3.3 | -1.5 |
+| VQCH (mV) | -4.5 | -1.7 | -0.7 | -0.4 | -0.2 | -0.1 | 0.0 | 0.0 |
+| SP, SN (mV) | -2.0 | -2.1 | -1.2 | -0.8 | -0.4 | -0.1 | 0.0 | 0.0 |
+
+- The quad gate bias nets VGQA and VGQB are the slow ones. When the LO starts, the gates' nonlinear capacitance pulls their mean about 250 mV down, and the nets climb back through the transmission gates that joined them to the one gate replica. At ss_cold both devices of each gate sit near threshold at 0.9 V from a 1.71 V supply, so the nets settle with a time constant near 0.65 us and are still 3 mV short after 2 us. At tt they settle within 0.5 us.
+- The component at the IM3 frequencies that grows 1:1 with the tones (55 dB below them at ss_cold in the records of the third landing) is this drift. In the same run the lower product read -51.5, -60.8, -61.7, -69.9, -65.2 and -67.3 dBc for windows opening at 0.3, 0.8, 1.3, 1.8, 2.3 and 2.8 us at -35 dBm, and at -25 dBm the window from 0.8 us read it 6 dB below its settled value, which is the 6 dB that `two_tone` once read high at ss_cold.
+- The channel's common mode (SP, SN, XP and XN, about 16 pF behind 21 kohm) moved by 2 mV and settled with a time constant near 200 ns.
+- Once these were fixed, the slowest node was the IF amplifier's input coupling: 3 pF into 50 kohm to VCM, which the replica's source resistors make an 8 kohm node, so the gates' common mode settled with a time constant near 0.3 us at ss_cold and the IM3 products moved by up to 0.45 dB between windows opening at 0.4 and 1.0 us (schematic, ss_cold, -25 dBm). The LO leaves a common-mode step of about 2 mV on XP and XN, which the coupling passes to the gates.
+
+### Fixes
+
+- `bias`: each LO phase has its own replica switch straight on its bias net, with a 4 um enable switch between the replica's source and VQCH in place of the transmission gates. In hold the enable switches open and the hold devices drive the nets as before. VGQA now settles to 1 mV within about 300 ns at ss_cold.
+- `quad`: the channel resistors are 4.9 kohm (res_high_po_0p35, 4 um) in place of 21 kohm, redrawn in `layout/quad.tcl`. DRC and LVS pass.
+- `ifamp`: the input bias resistors are 26 kohm in place of 50 kohm, which moves the input corner from about 1 to about 2 MHz (1.83 MHz at tt in `ifamp_op`). A 2 pF decoupling capacitor on VCM, tried beside it, changed nothing and was not kept. With 26 kohm the IM3 products at ss_cold, -25 dBm a tone, stay within 0.1 dB for every window opening from 0.4 to 2.0 us.
+
+The cost is about 0.5 dB of conversion gain (13.44 to 12.96 dB at tt with gm and quad extracted, `conv_gain`), most of it the channel resistors' load on the 150 ohm channel nodes. Every transient bench now opens its window after 400 ns (`conv_gain` from 400 to 500 ns, the two-tone from 400 ns to 1.4 us), `power` reads from 300 ns, and the model's LO run settles for 300 ns.
+
+### Time step
+
+The benches run at a 4 ps maximum step in place of 2 ps. On the landed circuit at tt, schematic, -35 dBm a tone, a 1.8 us two-tone read every output component from 16 to 23 MHz within 1 dB at 1, 2 and 4 ps and with reltol at 1e-5, and `conv_gain` read 13.4428 dB at 2 ps against 13.4437 dB at 4 ps. The step halves the run time because ngspice holds the maximum step almost everywhere.
+
+## Two-tone level
+
+Run: `make two-tone`, the `two_tone` deck at 8 levels from -45 to -10 dBm a tone, both modes, three corners, gm and quad extracted (`records/two_tone.csv`, `doc/two_tone.png`). The table gives the worse IM3 product at the output in dBm in 50 ohm, HL, and the slope of the IM3 over 10 dB centred on each level (`im3_slope` in the record).
+
+| Level (dBm a tone) | tt: IM3 (dBm), IIP3 (dBm), slope | ss_cold | ff_hot |
+|---|---|---|---|
+| -45 | -103.4, -9.32 | -111.2, -5.49 | -102.6, -9.73 |
+| -40 | -95.6, -5.73, 1.09 | -97.9, -4.62, 1.85 | -94.7, -6.14, 1.10 |
+| -35 | -92.5, +0.25, 0.79 | -92.7, +0.25, 1.36 | -91.6, -0.22, 0.62 |
+| -30 | -87.7, +5.34, 1.86 | -84.4, +3.58, 2.39 | -88.6, +5.76, 1.42 |
+| -25 | -73.9, +5.95, 2.94 | -68.8, +3.27, 3.10 | -77.4, +7.70, 2.67 |
+| -20 | -58.3, +5.61, **3.11** | -53.4, +3.01, **2.98** | -61.9, +7.42, **3.15** |
+| -15 | -42.9, +5.30, 3.07 | -39.0, +3.20, 2.71 | -46.0, +6.90, 3.32 |
+| -10 | -27.7, +4.95 | -26.3, +4.04 | -28.7, +5.52 |
+
+- `two_tone` reads IIP3 at -20 dBm a tone, the only level of the sweep at which the slope over the 10 dB around it is within 3 +- 0.3 at all three corners in both modes (HG reads 3.11, 3.00 and 3.15). The tone gain there is 0.05 to 0.11 dB below its value at -45 dBm.
+- Below -30 dBm the products stop falling 3:1 and sit near -92 dBm at the output at every corner. This is a second component, not the settling drift: it holds for windows opening from 0.5 to 1.0 us, and on the schematic at tt it appears abruptly between -45 and -42.5 dBm a tone (the lower product -89.5 dBc at -45 dBm and -74.0 dBc at -42.5 dBm) and then grows little.
+- It is not numerical. Design decks at -47.5 and -42.5 dBm read the same within 0.5 dB at a 1 ps step, with reltol 1e-6, vntol 1e-9 and abstol 1e-15, and with device bypass off.
+- It comes from the LO buffer's drive. With the Gm stage replaced by a linear 214 ohm source (a copy of `quad_two_tone`), the jump is still there at XP and XN (-101 to -72 dBc for 5 dB more drive). With the LO buffer replaced by ideal pulses with the same edges, diagnosis only, the products grow about 2.4 dB per dB with no jump (-98 to -86 dBc). Removing the antiphase hold between the two chains changes nothing. Which stage of the chain answers to the signal was not found.
+- At -20 dBm the IM3 products lie 30 to 39 dB above that level, so the component moves the IIP3 reading by under 0.15 dB.
+- At -20 dBm HL reads +5.61, +3.01 and +7.42 dBm and HG +5.55, +3.37 and +6.88 dBm at tt, ss_cold and ff_hot. LIN_EN gains 0.06 dB at tt.
+
+## Crossings of the repaired circuit
+
+Run: `signoff sim signoff/design/crossings.toml s11 stability ifamp_op conv_gain startup hold --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high`, gm and quad extracted, with the corners of the earlier crossings table.
+
+| Figure | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| Conversion gain, HL (dB) | 12.73 | 12.83 | 13.21 | 12.91 |
+| Quad gate peak in operation (V) | 1.825 | 1.589 | 1.730 | 1.680 |
+| S11, worst over the band (dB) | -9.96 | -10.85 | -10.48 | -10.57 |
+| Main current over eleven replicas | 1.07 | 1.03 | 0.94 | **1.22** |
+| Switch held on / off, Vgs - Vth (V) | 0.94 / -0.94 | 0.92 / -0.79 | 0.78 / -0.93 | 1.08 / -0.81 |
+| Beta-multiplier loop gain (dB) | -4.85 | -3.92 | -4.32 | -4.51 |
+| LO self-bias phase margin (deg) | 82.8 | 90.2 | 81.6 | 93.7 |
+| Start-up, iref_ratio | 1.00 | 1.00 | 1.00 | 1.00 |
+| Master current (uA) | 16.9 | 35.6 | 24.4 | 23.5 |
+| LO duty at a quad gate (%) | 51.6 | 50.1 | 50.1 | 49.2 |
+| LO swing at a quad gate, peak to peak (V) | 1.79 | 1.58 | 1.65 | 1.74 |
+| Largest quad gate voltage in hold with the LO running (V) | 1.891 | 1.712 | 1.711 | 1.892 |
+| IF amplifier gain at 20 MHz (dB) | 5.06 | 6.07 | 6.67 | **4.68** |
+| IF amplifier headroom (mV) | 81 | 105 | 61 | 136 |
+| IF amplifier two-tone IIP3 at its input, 1 / 5 MHz apart (V) | 2.27 / 2.23 | 2.01 / 1.98 | 2.49 / 2.47 | 2.64 / 2.54 |
+
+The new rows hold at every crossing, with the hold peak under each crossing's VDD + 0.1 V. `main_current` still misses at ff_rc_high, where the gm schematic did not change; attempt 1 in `doc/attempts/main_current_1.md` narrows the spread and waits for the gm redraw. The two-tone was not run at the crossings.
+
+## Model and mismatch on the repaired circuit
+
+Run: `make model`, gm and quad extracted. The two-tone is the bench's own run of the `two_tone` deck in each mode at -20 dBm a tone, and the gain is held against its own run of `conv_gain`'s deck.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| HL IIP3, model / two-tone (dBm) | +5.72 / +5.61 | +3.34 / +3.01 | +7.34 / +7.42 |
+| HG IIP3, model / two-tone (dBm) | +5.79 / +5.55 | +3.72 / +3.37 | +6.95 / +6.88 |
+| HL gain, model / `conv_gain`'s run at -30 dBm (dB) | 13.03 / 12.96 | 12.84 / 12.76 | 13.01 / 12.94 |
+| HL gain of one tone in the two-tone at -20 dBm (dB) | 12.89 | 12.66 | 12.90 |
+| Drains' IIP3, model / two-tone (dBm) | +8.34 / +8.73 | +5.02 / +4.91 | +11.93 / +13.94 |
+| Running c1, model / two-tone | 2.58 at -15.3 deg / 2.54 at -15.5 deg | 2.36 at -16.6 deg / 2.29 at -16.2 deg | 2.80 at -13.8 deg / 2.77 at -14.1 deg |
+| HL IIP3 minus HG IIP3, model / two-tone (dB) | -0.07 / +0.06 | -0.39 / -0.36 | +0.38 / +0.54 |
+
+- The model's gain agrees with `conv_gain`'s small-signal run within 0.08 dB at every corner, where the third landing compared it with a compressed two-tone and read 0.24 to 0.73 dB (R24). Its HL IIP3 agrees with the transistors within 0.33 dB.
+- The model's stage breakdown at tt gives the Gm stage +7.4 dBm, the switches' cubic terms +14.2 dBm, their g2 on the stage's common-mode second order +18.5 dBm and the IF amplifier +11.8 dBm, close to the third landing's.
+- Over 20 mismatch samples (`signoff sim signoff/mixer.toml iip2 --corner tt --samples 20 --out build/records/iip2`) the worst IIP2 is +40.6 dBm and the worst IF output offset 70.5 mV, both in sample 17, against the third landing's +42.0 dBm and 79.9 mV; the offset row stays unmet. The worst LO duty error over the four quad gates is 2.08 %.
+
+## LO_HOLD with the LO running
+
+With LO_HOLD asserted the bias drives VGQA to VDD, and on the landed circuit the LO buffer kept driving the coupling capacitors, so the held-on gates swung about 0.85 V above VDD: 2.60 V at ff_hot and 2.43 V at tt (`hold`, gm and quad extracted, run on the landed cells). The buffer's taper is now a NAND of MID and RUN, the buffer's own inverse of LO_HOLD, so in hold LOA and LOB sit low and still, and the gates stay within a few mV of their hold levels: 1.892 V at ff_hot against the `hold_gate_peak` row of 1.99 V, with LOA moving by 6 mV (`signoff sim signoff/mixer.toml hold --corner tt,ss_cold,ff_hot`).
+
+The first NAND had both series devices at twice the inverter's 7 um. It moved the duty at LOA from 50.9 to 53.8 % and the LOA/LOB crossing from 0.99 to 1.26 V (`signoff sim signoff/mixer.toml lobuf`, tt). A 9 um MID device over a 14 um RUN device gives 50.8, 50.4 and 50.7 % and a crossing of 0.98, 0.89 and 1.02 V at tt, ss_cold and ff_hot, as before the change.
+
+## Start-up figures
+
+- `startup_lo` used to slice the gate with a clipped ramp about its bias, which reads exactly 50 % for a gate that sits still. The bench now slices the gate and the buffer output at their own means and prints the gate's peak-to-peak swing, held by the own row `startup_lo_swing` (at least 1.2 V). A copy with the LO self-bias resistor opened (`tests/faults/lo_selfbias_open.patch`, schematic) read a duty of 42.7, 39.5 and 42.5 % at tt, ss_cold and ff_hot, which the 40 to 60 % window passes at two corners, and a swing of 1 uV at all three, which the swing row fails. The patch is a planted fault of `mixer.toml`.
+- The master current is now taken from the IBIF mirror's current times the width of the master branch over that of the mirror, read from the devices (6/7), where a constant of 1.2 had been left from an older mirror. The own row `startup_master` holds it at 10 uA or more at every corner, so two copies that both stay dead can no longer pass as a ratio of 1. It reads 24.7, 15.8 and 37.8 uA at tt, ss_cold and ff_hot (`startup`, schematic bias).
+
+## Model tests
+
+The pytest cases now reach the code that makes the gated figures. `tests/test_model_known.py` builds a synthetic mixer (a cubic transconductor with known coefficients, ideal switches of 50 mS, an IF pair of 10 mS with a known cubic, resistive networks) and checks, against values worked out by hand in its comments, the conversion gain through `chain` (28.99 dB), the IIP3 (-2.43 dBm, with the Gm stage's and the IF amplifier's cubic terms against each other), the IIP2 through `iip2.terms` (+34.29 dBm), the switches' own IIP3 (+10.48 dBm) and the noise figure with an absolute back-end density (4.74 dB), each within 0.2 dB. Each has a sign-flipped and a factor-of-2 variant that must miss its hand value by more than 0.2 dB. The hand values keep the truncation to the model's 11 LO harmonics, which moves the gain by 2 dB on this network. The 2/pi case runs at 11 harmonics too, where it gives 0.976 of 2/pi (0.9996 at 81). The ngspice log check refuses "no such command", "aborted", "undefined parameter" and "unable to open" and a non-zero exit, each from a canned log in `tests/cases`.
+
+The six slips that the earlier cases let through were applied to a copy one at a time:
+
+| Slip | Caught by |
+|---|---|
+| Available amplitude halved in `first_order` | gain, IIP3, IIP2 and switch IIP3 cases |
+| Sign of the Gm stage's third-order currents | IIP3 cases |
+| Sign of the switch conductance | gain, IIP3, IIP2, noise and switch IIP3 cases |
+| Square root missing in the IIP3 | IIP3 and switch IIP3 cases |
+| Drain term doubled in `iip2.terms` | IIP2 case |
+| 3/4 doubled in the quad's cubic currents | switch IIP3 case, which was added for it, because ideal switches carry no cubic term |
+
+The noise case found that the model left out the upper sideband of 5 f_LO (12.12 GHz), although its comment named both. It is now in, and a case holds each sideband's share to 1e-9. Its first version passed with the sideband missing, because pytest's default absolute tolerance of 1e-12 swallowed densities of 1e-16 V^2/Hz.
+
+## CI time
+
+Run: `.ci/run` on a clean clone of the commit that carries these benches, with an empty HOME, on the 8-core development machine with nothing else running. It passed in 22.4 minutes of wall time and 126 CPU-minutes (7522 s user, 59 s system): SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` with every failure in `signoff/pending`. `mixer.toml` took 662 s for its rows and 527 s for its three planted faults, `quad.toml` 73 s and 71 s, `gm.toml` a few seconds.
+
+Wall time of each run, from the times of the files that each run left in `build/signoff` (up to 17 ngspice runs shared the 8 cores while the model and iip2 runs overlapped):
+
+| Bench | Runs | Wall time a run |
+|---|---|---|
+| model (four ngspice runs at once) | 3 | 432 to 453 s |
+| iip2 | 20 | 86 to 217 s |
+| conv_gain, `mixer.toml` | 3 | 208 to 214 s |
+| conv_gain, `quad.toml` | 3 | 67 to 72 s |
+| power | 1 | 130 s |
+| startup | 3 | 36 to 46 s |
+| hold, ifamp_op | 1, 3 | 11 s |
+| s11, stability | 3 each | 1 s or less |
+
+The third landing's CI took 49.3 minutes and 252 CPU-minutes in its own record. What bought the difference:
+
+- The two-tone runs once a mode and corner, inside the model bench, and no longer a third time for HL alone. Each run is 1.4 us at a 4 ps step, about 4 CPU-minutes extracted, against 12 CPU-minutes a mode for 1.8 us at 2 ps.
+- The model's .ac runs take each run of LO sidebands in one linear sweep (23 frequencies in two sweeps), which cut an iip2 sample's .ac from about 70 s to about 1 s; a sample now takes about 1.5 CPU-minutes.
+- The mismatch deck is gone: its offset and duty come from the operating point and the LO run that each iip2 sample already makes.
+- The model fault reruns the model bench at three corners, about 36 CPU-minutes of the 126, and is the largest single item.
+
+On a machine with 2 cores the same run needs about 63 minutes of CPU time a core, inside CI's 120 minutes. The model bench's limit is 30 minutes, four times its wall time here.
+
 ## Linearisation redesign
 
 ### What limits the Gm stage
@@ -179,7 +328,7 @@ Run: `make two-tone`, which sweeps the `two_tone` bench from -35 to -10 dBm a to
 | -15 dBm | +4.98 / +4.88 | +3.08 / +3.35 | +6.69 / +6.10 |
 | -10 dBm | +4.57 / +4.26 | +3.59 / +3.53 | +5.18 / +4.36 |
 
-Below -25 dBm the IM3 products stop falling 3:1. A run at ss_cold with -60 dBm tones (`signoff sim signoff/mixer.toml two_tone --corner ss_cold --at ptone=-60`, stopped after its HL part) read the lower product 55.5 dB below the tone, so the products sit on a component that grows 1:1 with the tones, about 55 dB below them at ss_cold and about 70 dB below at tt (from the -35 dBm point). Its source was not established; a gain that still moves with the settling of the bias at the tone spacing would give such sidebands. At -25 dBm the ss_cold products fell near it and read +9.50 dBm, 6 dB above the points at -20 to -10 dBm. From -20 dBm up the figures move smoothly with level, and at -10 dBm those at tt and ff_hot drop by 0.4 to 1.7 dB from -15 dBm as the tones compress. The bench now reads IIP3 at -15 dBm a tone, where the ss_cold products clear that component by about 19 dB and the tones stay 18 dB or more below IIP3. The earlier `two_tone` figures in these notes were read at -25 dBm, and those at ss_cold are not a valid IIP3.
+Below -25 dBm the IM3 products stop falling 3:1. A run at ss_cold with -60 dBm tones (`signoff sim signoff/mixer.toml two_tone --corner ss_cold --at ptone=-60`, stopped after its HL part) read the lower product 55.5 dB below the tone, so the products sit on a component that grows 1:1 with the tones, about 55 dB below them at ss_cold and about 70 dB below at tt (from the -35 dBm point). Its source was not established; a gain that still moves with the settling of the bias at the tone spacing would give such sidebands. At -25 dBm the ss_cold products fell near it and read +9.50 dBm, 6 dB above the points at -20 to -10 dBm. From -20 dBm up the figures move smoothly with level, and at -10 dBm those at tt and ff_hot drop by 0.4 to 1.7 dB from -15 dBm as the tones compress. The bench now reads IIP3 at -15 dBm a tone, where the ss_cold products clear that component by about 19 dB and the tones stay 18 dB or more below IIP3. The earlier `two_tone` figures in these notes were read at -25 dBm, and those at ss_cold are not a valid IIP3. The source of the component was found later: the quad gate bias nets still drifting in the window at ss_cold (see Settling after the LO starts). The bench now reads -20 dBm a tone with every window after the bias has settled.
 
 ## Linearisation on the landed circuit
 
@@ -291,3 +440,12 @@ Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt`. The IF amplifier's g
 - **IF amplifier fitted with its outputs held.** The first fits of the IF amplifier held both outputs at their operating point. With the outputs stepped as well, the IF amplifier's share of IIP3 fell by 1.4 to 8.2 dB over the corners, and the model's HL IIP3 at ff_hot moved from +8.94 to +7.35 dBm, against +7.57 dBm on the transistors at -25 dBm a tone.
 - **Circuit faults that the model did not catch.** Candidates for the planted fault that must move a model figure were tried on copies of the netlist with the model's decks at tt and ss_cold, before its IF fit took the outputs: the IF amplifier's degeneration with a decimal slip in its length (HL IIP3 +4.5 dBm at tt), its bleed with a decimal slip in its width (gain collapses, IIP3 rises), the main replica mirrors on NB instead of PB (+3.9 dBm), and at seven units instead of 27 (+2.4 dBm at tt, -1.88 dBm at ss_cold). The fault kept is the mirrors left at one unit (-10.8 dBm at tt).
 - **Two-tone level at ss_cold.** At -25 dBm a tone the bench read +9.50 dBm HL at ss_cold, 6 dB above its readings at -20 to -10 dBm, because the IM3 products sat near a component that grows 1:1 with the tones (see Two-tone level). The design notes' breakdown had taken it as the back end cancelling the Gm stage. The bench now reads IIP3 at -15 dBm a tone.
+- **Quad gate bias through pass gates at mid-rail.** The transmission gates that joined VGQA and VGQB to one replica sat near threshold at ss_cold, so the nets took microseconds to recover from the charge that the LO's start pulls off the gates, and the drift read as a component at the IM3 frequencies. Fixed with a replica on each net and an enable switch at its source (see Settling after the LO starts).
+- **IF amplifier input coupling slower than the quad.** With the quad fixed, 3 pF into 50 kohm to an 8 kohm VCM still moved the IM3 products for about 1 us. Fixed with 26 kohm bias resistors; a decoupling capacitor on VCM did nothing and was not kept.
+- **LO_HOLD with the LO running.** The held-on quad gates swung to 2.60 V at ff_hot. Fixed with a NAND taper that stops the buffer's drive in hold.
+- **First hold taper shifted the duty.** Series devices of twice the inverter's width moved the LO duty to 53.8 % and the crossing of LOA and LOB to 1.26 V. Fixed by sizing the MID device at 9 um.
+- **`s11`'s threshold reference removed with the pass gates.** The bench read the quad gate replica's Vth, which no longer existed, and stopped with "no such device". It now reads phase B's enable switch, which hold leaves off with its source on VQCH.
+- **Duty probe that cannot fail.** See Start-up figures. Fixed by slicing at the mean and holding the swing.
+- **A noise sideband left out.** The model's noise estimate left out the upper sideband of 5 f_LO. Found by a known-answer case; mended.
+- **A pytest tolerance that could not fail.** `pytest.approx` with only a relative tolerance keeps its absolute tolerance of 1e-12, which passes any two noise densities near 1e-16 V^2/Hz. The case now sets abs=0 and fails with the sideband left out.
+- **The search for the low-level component.** Time step, tolerances and device bypass were ruled out before the LO buffer was found to set it (see Two-tone level); its stage is still open.
