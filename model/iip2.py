@@ -84,7 +84,7 @@ def iip2_dbm(gain, im2):
 
 def main():
     corner = Corner()
-    rows, _ = sims.lo_run(corner, "lo")
+    rows = sims.lo_run(corner, "lo")
     drive = sims.lo_drive(corner, "lo", rows)
     op = sims.operating_point(corner, 1, "hl")
     fits = sims.dc_fits(corner, 1, "hl", op, corner.vdd)

@@ -290,6 +290,7 @@ LO_SETTLE = 300e-9
 LO_PERIODS = 121   # 50 ns at 2.42 GHz
 LO_SAMPLES = 256
 LO_STEP = 4e-12
+LO_NODES = list(SWITCHES) + ["sp", "sn", "xp", "xn"]
 
 
 def lo_run(corner, tag):
@@ -307,20 +308,20 @@ def lo_run(corner, tag):
     rows = table(corner, f"lo_{tag}.txt")
     if "time" not in rows:
         raise ValueError(f"lo_{tag}.txt: no time column")
-    return rows, list(SWITCHES) + ["sp", "sn", "xp", "xn"]
+    return rows
 
 
 def lo_drive(corner, tag, rows=None):
     """The LO run folded into one period of LO_SAMPLES points, each point the mean of its phase."""
     if rows is None:
-        rows, _ = lo_run(corner, tag)
+        rows = lo_run(corner, tag)
     phase = ((rows["time"] - LO_SETTLE) * F_LO) % 1.0
     bins = np.minimum((phase * LO_SAMPLES).astype(int), LO_SAMPLES - 1)
     count = np.bincount(bins, minlength=LO_SAMPLES)
     if np.any(count == 0):
         raise ValueError(f"lo_{tag}.txt: too few time points to fill one LO period")
     drive = {}
-    for name in list(SWITCHES) + ["sp", "sn", "xp", "xn"]:
+    for name in LO_NODES:
         drive[name] = np.bincount(bins, weights=rows[name], minlength=LO_SAMPLES) / count
     return drive
 
