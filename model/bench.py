@@ -7,6 +7,9 @@ from model.chain import CommonMode, Responses, chain, noise_figure, worse
 from model.spice import ROOT, Corner, SimulationError, command, start
 
 MODES = {"hl": 1, "hg": 0}
+# The transistors' HL - HG improvement is judged at tt alone (iip3_tran_gain), so the HG
+# two-tone runs there only; `make two-tone` records both modes at every corner.
+HG_TRANSISTOR_CORNERS = ("tt",)
 AUX_SHIFT = 0.1
 
 
@@ -106,9 +109,12 @@ def bench_lines(name):
 
 def start_transistors(corner):
     """The transistor runs that the model is held against, each its own ngspice run beside the
-    model's: the two-tone in both modes, and the conversion gain at its bench's level."""
+    model's: the two-tone in HL (and in HG at HG_TRANSISTOR_CORNERS), and the conversion gain
+    at its bench's level."""
     runs = {}
     for tag, lin in MODES.items():
+        if tag == "hg" and corner.name not in HG_TRANSISTOR_CORNERS:
+            continue
         text = bench_deck(bench_lines("two_tone"), corner.header, corner.netlist, corner.vdd, lin=lin)
         runs[tag] = start(corner, f"two_tone_{tag}", text)
     text = bench_deck(bench_lines("conv_gain"), corner.header, corner.netlist, corner.vdd)
@@ -166,7 +172,7 @@ def model(corner, transistor):
         show(f"noise_{name}_pct", 100 * part / sum(noise_parts.values()))
 
     # TRANSISTOR TWO-TONE
-    measured = {tag: printed_figures(transistor[tag].finish(), TWO_TONE) for tag in MODES}
+    measured = {tag: printed_figures(transistor[tag].finish(), TWO_TONE) for tag in MODES if tag in transistor}
     for tag, figures in measured.items():
         show(f"tran_iip3_{tag}_dbm", figures["iip3_dbm"])
         show(f"tran_iip3_{tag}_drain_dbm", figures["iip3_drain_dbm"])
@@ -175,7 +181,8 @@ def model(corner, transistor):
         show(f"tran_c1_{tag}", figures["c1_mag"])
         show(f"tran_c1_phase_{tag}_deg", figures["c1_phase_deg"])
     show("tran_pin_dbm", measured["hl"]["pin1_dbm"])
-    show("tran_iip3_gain_db", measured["hl"]["iip3_dbm"] - measured["hg"]["iip3_dbm"])
+    if "hg" in measured:
+        show("tran_iip3_gain_db", measured["hl"]["iip3_dbm"] - measured["hg"]["iip3_dbm"])
 
     # MODEL AGAINST THE TRANSISTORS
     # The gain is held against conv_gain's own run at -30 dBm, the two-tone's tone gain is only printed.
