@@ -285,7 +285,8 @@ def lo_sweeps(frequencies, f_lo=F_LO):
 
 # LO DRIVE AT THE SWITCHES
 
-# The gate bias nets settle within 1 mV about 300 ns after the LO starts at ss_cold.
+# The quad gate bias is within 3 mV of settled 300 ns after the LO starts at ss_cold (within
+# 1 mV at tt); most of each iip2 sample's time is this run (design notes, Fixes).
 LO_SETTLE = 300e-9
 LO_PERIODS = 121   # 50 ns at 2.42 GHz
 LO_SAMPLES = 256

@@ -45,7 +45,7 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes, with the model's stage breakdown, the IIP2 of each mismatch sample, the noise estimate, the plots and the layout. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). Transistor figures come from `signoff run` on the three configurations in `signoff/` (CI); in `mixer.toml` the drawn cells gm and quad are extracted (capacitance only) and the other blocks are schematic. The command bench `model` runs the model and, beside it, the transistor two-tone in both modes and `conv_gain`'s deck on the same netlist; `iip2` runs the model on each mismatch sample and reads the sample's own IF offset and LO duty.
+The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes, with the model's stage breakdown, the IIP2 of each mismatch sample, the noise estimate, the plots and the layout. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). Transistor figures come from `signoff run` on the three configurations in `signoff/` (CI); in `mixer.toml` the drawn cells gm and quad are extracted (capacitance only) and the other blocks are schematic. The command bench `model` runs the model and, beside it, the transistor two-tone (HL at every corner, HG at tt where its improvement row is judged) and `conv_gain`'s deck on the same netlist; `iip2` runs the model on each mismatch sample and reads the sample's own IF offset and LO duty.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
@@ -95,20 +95,22 @@ Records and design runs that CI does not make:
 | `signoff sim signoff/mixer.toml lobuf --corner tt` | the LO buffer alone |
 | `signoff sim signoff/design/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high` | a bench at the crossings of the supply, temperature and passive ranges |
 
-Every simulation target draws the layout first, so each works on a fresh clone. `make model` exits with an error even when every run finishes, because `signoff sim` judges the unmet `iip3_gain` and `iip3_tran_gain` rows.
+Every simulation target draws the layout first, so each works on a fresh clone. `make model` exits with an error even when every run finishes, because `signoff sim` judges the unmet `iip3_gain` and `iip3_tran_gain` rows, and reports `iip3_tran_gain` as not measured at ss_cold and ff_hot, where the bench runs no HG two-tone (`make two-tone` records both modes there).
 
 ## CI time
 
-CPU time of one run of each bench, measured with `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` (gm and quad extracted) with nothing else running on the 8-core development machine. The last column is what `.ci/run` runs of it, every configuration and planted fault counted.
+The last `.ci/run`, on a clean clone with an empty HOME on the 8-core development machine with nothing else running, took 27.6 minutes of wall time and 165 CPU-minutes (9839 s user, 61 s system): SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml`. `mixer.toml` took 1270 s for its rows and 133 s for its three planted faults, `quad.toml` 122 s and 117 s, `gm.toml` a few seconds. On 2 cores the same CPU time would take about 83 minutes, inside CI's 120 (an estimate; no 2-core run was made).
 
-| Bench | CPU time of one run | Runs in CI |
-|---|---|---|
-| model (the model's fits, .ac, .noise and LO runs, and the HL and HG two-tone and conv_gain transients it starts beside them) | 11.0 min (233 s wall, four ngspice runs at once) | 3, and 3 more for the model fault |
-| iip2 (one mismatch sample) | 1.4 min | 20 |
-| power | 2.1 min | 1 |
-| conv_gain | 1.4 min | 3 in `mixer.toml`; 3 in `quad.toml` and 3 more for its fault |
-| startup | 0.7 min | 3, and 3 more for each of two faults |
-| hold, ifamp_op | 0.2 min each | 1 and 3 |
-| s11, stability | under 0.1 min each | 3 each |
+CPU time of one run of each bench at tt, measured with `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` (gm and quad extracted) on the same machine, and the wall time of each run inside that CI run, from the times of the files each run left in `build/signoff`. While the CI run's model and iip2 jobs overlapped, up to 15 ngspice runs shared the 8 cores, so a run there takes two to three times its time alone.
 
-A two-tone run in one mode is about 4 CPU-minutes of the model bench's time (1.4 us at a 4 ps step, extracted). The whole of `.ci/run` on a clean clone with an empty HOME took 22.4 minutes of wall time and 126 CPU-minutes on that machine (7522 s user, 59 s system): `mixer.toml` 662 s for its rows and 527 s for its three planted faults, `quad.toml` 73 s and 71 s, `gm.toml` a few seconds. The model fault, which reruns the model bench at three corners, is the largest single item at about 36 CPU-minutes. On 2 cores the same work needs about 63 minutes, inside CI's 120. Every bench's time limit in `signoff/mixer.toml` is at least twice its wall time in that run; the model bench's 30 minutes is four times it. `doc/design_notes.md` (section CI time) gives each run's wall time in CI.
+| Bench | CPU time of one run alone | Wall time a run in CI | Runs in CI |
+|---|---|---|---|
+| model (its fits, .ac, .noise and LO runs, and the two-tone and conv_gain transients it starts beside them: four ngspice runs at tt, three elsewhere) | 20.9 min at tt (433 s wall), 13.7 min at ss_cold | 12.5 to 13.3 min | 3 |
+| iip2 (one mismatch sample) | 2.5 min | 2.5 to 6.8 min | 20 |
+| power | 5.3 min, beside the model run at tt | 4.8 min | 1 |
+| conv_gain | 2.2 min | 6.5 min in `mixer.toml`, 1.9 to 2.0 min in `quad.toml` | 3 in `mixer.toml`; 3 in `quad.toml` and 3 more for its fault |
+| startup | 1.1 min | 1.2 to 1.4 min | 3, and 3 more for each of two faults |
+| hold, ifamp_op | 0.3 min each | 0.3 to 0.5 min | 1 and 3 |
+| s11, stability | under 0.1 min each | under 0.1 min | 3 each, and s11 3 more for a fault |
+
+A two-tone run in one mode is about 6 CPU-minutes of the model bench's time on this machine (1.4 us at a 4 ps step, extracted). Every bench's time limit is at least twice its wall time in that run: the model's 30 minutes against 13.3, the others' 30 minutes against at most 6.8. An earlier run of the same benches, with the main-bias fault judged by the model bench and the HG two-tone at every corner, took 22.4 minutes and 126 CPU-minutes on an earlier development machine and 45.5 minutes and 271 CPU-minutes on this one, where conv_gain alone takes 131 s against 85 s there. `doc/design_notes.md` (section CI time) gives what moved.

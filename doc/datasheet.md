@@ -40,7 +40,7 @@ Corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and cap
 Runs:
 
 - **CI**: `.ci/run` on a clean clone, which runs `signoff run` on `signoff/mixer.toml`, `signoff/gm.toml` and `signoff/quad.toml`. The worst and the least figure that it printed for every row of `mixer.toml` agree with the design runs below on the same netlists.
-- **model**: `make model`, which is `signoff sim signoff/mixer.toml model --corner tt,ss_cold,ff_hot --out build/model`. The bench runs the model and, beside it, the transistor two-tone in each mode at -20 dBm a tone (window 400 ns to 1.4 us) and `conv_gain`'s deck at -30 dBm (window 400 to 500 ns), all on the extracted netlist.
+- **model**: `make model`, which is `signoff sim signoff/mixer.toml model --corner tt,ss_cold,ff_hot --out build/model`. The bench runs the model and, beside it, the transistor two-tone at -20 dBm a tone (window 400 ns to 1.4 us), in HL at every corner and in HG at tt, where its improvement row is judged, and `conv_gain`'s deck at -30 dBm (window 400 to 500 ns), all on the extracted netlist. The HG two-tone figures at ss_cold and ff_hot below were read from this bench before it stopped running HG there; the same deck at the same level in `make two-tone` (`records/two_tone.csv`, -20 dBm) gives them to every printed digit.
 - **iip2**: `signoff sim signoff/mixer.toml iip2 --corner tt --samples 20 --out build/records/iip2`, 20 fixed mismatch seeds, each sample with its own fits, .ac runs, operating point and LO run.
 - **benches**: `signoff sim signoff/mixer.toml conv_gain s11 power startup stability ifamp_op hold --corner tt,ss_cold,ff_hot`.
 
@@ -68,13 +68,13 @@ Supply power at ss_cold and ff_hot, which the specification does not bound, is 9
 | Conversion gain (dB) | HG | 13.55 | 13.22 | 13.69 | model |
 | Conversion gain at -30 dBm (dB) | HL | 12.96 | 12.76 | 12.94 | extracted, model (`conv_gain`'s deck) |
 | Gain of one tone in the two-tone at -20 dBm a tone (dB) | HL | 12.89 | 12.66 | 12.90 | extracted, model |
-| Gain of one tone in the two-tone at -20 dBm a tone (dB) | HG | 13.41 | 13.04 | 13.56 | extracted, model |
+| Gain of one tone in the two-tone at -20 dBm a tone (dB) | HG | 13.41 | 13.04 | 13.56 | extracted, model (tt), `make two-tone` |
 | IIP3 (dBm) | HL | +5.72 | +3.34 | +7.34 | model |
 | IIP3 (dBm) | HG | +5.79 | +3.72 | +6.95 | model |
 | IIP3, two-tone at -20 dBm a tone (dBm) | HL | +5.61 | +3.01 | +7.42 | extracted, model |
-| IIP3, two-tone at -20 dBm a tone (dBm) | HG | +5.55 | +3.37 | +6.88 | extracted, model |
+| IIP3, two-tone at -20 dBm a tone (dBm) | HG | +5.55 | +3.37 | +6.88 | extracted, model (tt), `make two-tone` |
 | Model IIP3 against the two-tone, magnitude (dB) | HL | 0.11 | 0.33 | 0.08 | model against extracted, model |
-| IIP3 improvement, two-tone (dB) | | +0.06 | -0.36 | +0.54 | extracted, model |
+| IIP3 improvement, two-tone (dB) | | +0.06 | -0.36 | +0.54 | extracted, model (tt), `make two-tone` |
 | Shift of the improvement for aux current +10 % / -10 % (dB) | | -0.02 / +0.02 | -0.04 / +0.04 | +0.00 / -0.00 | model |
 | Running c1, magnitude and phase (deg) | HL | 2.58, -15.3 | 2.36, -16.6 | 2.80, -13.8 | model |
 | Running c1, magnitude and phase (deg) | HL | 2.54, -15.5 | 2.29, -16.2 | 2.77, -14.1 | extracted, model (two-tone) |

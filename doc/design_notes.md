@@ -23,11 +23,11 @@ Run: a design deck not kept in the project, a copy of the `two_tone` deck that r
 
 ### Fixes
 
-- `bias`: each LO phase has its own replica switch straight on its bias net, with a 4 um enable switch between the replica's source and VQCH in place of the transmission gates. In hold the enable switches open and the hold devices drive the nets as before. VGQA now settles to 1 mV within about 300 ns at ss_cold.
+- `bias`: each LO phase has its own replica switch straight on its bias net, with a 4 um enable switch between the replica's source and VQCH in place of the transmission gates. In hold the enable switches open and the hold devices drive the nets as before. A later check (copies of the model's LO deck from a CI run's folders, run from 0 to 450 ns with ngspice under signoff's start-up file, gm and quad extracted) read the mean of a quad gate over 50 ns blocks against its mean from 400 to 450 ns: at ss_cold 8.5, 3.0 and 0.9 mV short in the blocks from 250, 300 and 350 ns, at tt 1.3, 0.5 and 0.2 mV, a time constant near 45 ns at the end. So the gate bias is within 1 mV from about 350 ns at ss_cold and 250 ns at tt; the channel nodes SP and XP are within 1.4 mV from 300 ns at both corners.
 - `quad`: the channel resistors are 4.9 kohm (res_high_po_0p35, 4 um) in place of 21 kohm, redrawn in `layout/quad.tcl`. DRC and LVS pass.
 - `ifamp`: the input bias resistors are 26 kohm in place of 50 kohm, which moves the input corner from about 1 to about 2 MHz (1.83 MHz at tt in `ifamp_op`). A 2 pF decoupling capacitor on VCM, tried beside it, changed nothing and was not kept. With 26 kohm the IM3 products at ss_cold, -25 dBm a tone, stay within 0.1 dB for every window opening from 0.4 to 2.0 us.
 
-The cost is about 0.5 dB of conversion gain (13.44 to 12.96 dB at tt with gm and quad extracted, `conv_gain`), most of it the channel resistors' load on the 150 ohm channel nodes. Every transient bench now opens its window after 400 ns (`conv_gain` from 400 to 500 ns, the two-tone from 400 ns to 1.4 us), `power` reads from 300 ns, and the model's LO run settles for 300 ns.
+The cost is about 0.5 dB of conversion gain (13.44 to 12.96 dB at tt with gm and quad extracted, `conv_gain`), most of it the channel resistors' load on the 150 ohm channel nodes. Every transient bench now opens its window after 400 ns (`conv_gain` from 400 to 500 ns, the two-tone from 400 ns to 1.4 us), `power` reads from 300 ns, and the model's LO run settles for 300 ns. That last window, 300 to 350 ns, has the gate bias 3 mV short at ss_cold by the check above; against the switch's 0.78 V of overdrive there that is about 0.4 % of its conductance, an estimate that was not run through the model. The window was kept at 300 ns because the LO run is most of each iip2 sample's time.
 
 ### Time step
 
@@ -127,29 +127,37 @@ The noise case found that the model left out the upper sideband of 5 f_LO (12.12
 
 ## CI time
 
-Run: `.ci/run` on a clean clone of the commit that carries these benches, with an empty HOME, on the 8-core development machine with nothing else running. It passed in 22.4 minutes of wall time and 126 CPU-minutes (7522 s user, 59 s system): SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` with every failure in `signoff/pending`. `mixer.toml` took 662 s for its rows and 527 s for its three planted faults, `quad.toml` 73 s and 71 s, `gm.toml` a few seconds.
+Run: `.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, twice on this machine.
 
-Wall time of each run, from the times of the files that each run left in `build/signoff` (up to 17 ngspice runs shared the 8 cores while the model and iip2 runs overlapped):
+| Commit of the run | Wall time | CPU time | `mixer.toml` rows / faults | `quad.toml` rows / faults |
+|---|---|---|---|---|
+| Benches repaired, main-bias fault judged by the model bench, HG two-tone at every corner | 45.5 min | 271 min | 1548 s / 939 s | 113 s / 118 s |
+| Main-bias fault judged by `s11`, HG two-tone at tt alone | 27.6 min | 165 min | 1270 s / 133 s | 122 s / 117 s |
+
+Both passed: SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` with every failure in `signoff/pending`. The figures compared between the two (conversion gain, S11 and the model's HL IIP3 at three corners, power, the IIP2 of each of the 20 samples) agree to every printed digit. The first of them had taken 22.4 minutes and 126 CPU-minutes on an earlier development machine. On this one a conv_gain run alone takes 131 s against 85 s there, and under load the gap grows: with up to 17 ngspice runs on the 8 cores, a conv_gain run took 8.7 minutes of wall time.
+
+Wall time of each run in the second, from the times of the files that each run left in `build/signoff` (up to 15 ngspice runs shared the 8 cores while the model and iip2 runs overlapped):
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| model (four ngspice runs at once) | 3 | 432 to 453 s |
-| iip2 | 20 | 86 to 217 s |
-| conv_gain, `mixer.toml` | 3 | 208 to 214 s |
-| conv_gain, `quad.toml` | 3 | 67 to 72 s |
-| power | 1 | 130 s |
-| startup | 3 | 36 to 46 s |
-| hold, ifamp_op | 1, 3 | 11 s |
-| s11, stability | 3 each | 1 s or less |
+| model (four ngspice runs at once at tt, three elsewhere) | 3 | 12.5 to 13.3 min |
+| iip2 | 20 | 2.5 to 6.8 min |
+| conv_gain, `mixer.toml` | 3 | 6.5 min |
+| conv_gain, `quad.toml` and its fault | 6 | 1.8 to 2.0 min |
+| power | 1 | 4.8 min |
+| startup, and its two faults | 3, 6 | 0.3 to 1.4 min |
+| hold, ifamp_op | 1, 3 | 0.3 to 0.5 min |
+| s11, stability, and the main-bias fault's s11 | 3, 3, 3 | 1 s or less |
 
-The third landing's CI took 49.3 minutes and 252 CPU-minutes in its own record. What bought the difference:
+What the changes bought, against the third landing's 49.3 minutes and 252 CPU-minutes in its own record:
 
-- The two-tone runs once a mode and corner, inside the model bench, and no longer a third time for HL alone. Each run is 1.4 us at a 4 ps step, about 4 CPU-minutes extracted, against 12 CPU-minutes a mode for 1.8 us at 2 ps.
-- The model's .ac runs take each run of LO sidebands in one linear sweep (23 frequencies in two sweeps), which cut an iip2 sample's .ac from about 70 s to about 1 s; a sample now takes about 1.5 CPU-minutes.
+- The two-tone runs once a mode and corner, inside the model bench, and no longer a third time for HL alone. Each run is 1.4 us at a 4 ps step, about 6 CPU-minutes extracted on this machine, against 12 CPU-minutes a mode for 1.8 us at 2 ps. The HG run is made at tt alone, where `iip3_tran_gain` is judged; `make two-tone` records both modes at every corner.
+- The model's .ac runs take each run of LO sidebands in one linear sweep (23 frequencies in two sweeps), which cut an iip2 sample's .ac from about 70 s to about 1 s. A sample now takes about 2.5 CPU-minutes on this machine, two thirds of it the LO run.
 - The mismatch deck is gone: its offset and duty come from the operating point and the LO run that each iip2 sample already makes.
-- The model fault reruns the model bench at three corners, about 36 CPU-minutes of the 126, and is the largest single item.
+- The main-bias fault (the gate replica mirrors left at one unit) is judged by `s11`, which reads S11 of -2.2 to -4.3 dB on the patched copy, in place of the model bench at three corners, which took 15.6 minutes of the first run's wall time here.
+- A larger step was tried and not taken: at 8 ps the two-tone read HL IIP3 within 0.08 dB and conv_gain within 0.01 dB of the 4 ps figures at the three corners, but neither ran measurably faster (6.1 CPU-minutes a two-tone run and 2.5 a conv_gain run, with the six runs going at once), which suggests that ngspice's error control, not the step limit, sets the step (`signoff sim ... two_tone --corner tt,ss_cold,ff_hot --at lin=1` and `conv_gain` on a copy with the step changed, gm and quad extracted).
 
-On a machine with 2 cores the same run needs about 63 minutes of CPU time a core, inside CI's 120 minutes. The model bench's limit is 30 minutes, four times its wall time here.
+The spec part of `mixer.toml` ends with `power`, which signoff starts after the 20 iip2 samples. On 2 cores the whole run would need about 83 minutes of CPU time a core, inside CI's 120 (an estimate; no 2-core run was made). The model bench's limit is 30 minutes, 2.3 times its wall time here; every other bench keeps signoff's 30 minutes, at least 4 times its wall time.
 
 ## Linearisation redesign
 
@@ -438,7 +446,7 @@ Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt`. The IF amplifier's g
 - **Switch current with the wrong sign.** The first switch fits took the current into the IF net's forcing source as flowing out of the switch, so every conductance came out negative and the model's gain read 34.8 dB. Fixed in the fit, and the model's gain at tt then read 13.39 dB against 13.14 dB on the transistors.
 - **Five LO harmonics.** The first conversion matrix kept five LO harmonics. For ideal switches and a resistive source it gives 0.887 of 2/pi there, and 0.988 with 15. The model keeps 11, where the gain at tt moved by 0.01 dB from 9 to 11 harmonics.
 - **IF amplifier fitted with its outputs held.** The first fits of the IF amplifier held both outputs at their operating point. With the outputs stepped as well, the IF amplifier's share of IIP3 fell by 1.4 to 8.2 dB over the corners, and the model's HL IIP3 at ff_hot moved from +8.94 to +7.35 dBm, against +7.57 dBm on the transistors at -25 dBm a tone.
-- **Circuit faults that the model did not catch.** Candidates for the planted fault that must move a model figure were tried on copies of the netlist with the model's decks at tt and ss_cold, before its IF fit took the outputs: the IF amplifier's degeneration with a decimal slip in its length (HL IIP3 +4.5 dBm at tt), its bleed with a decimal slip in its width (gain collapses, IIP3 rises), the main replica mirrors on NB instead of PB (+3.9 dBm), and at seven units instead of 27 (+2.4 dBm at tt, -1.88 dBm at ss_cold). The fault kept is the mirrors left at one unit (-10.8 dBm at tt).
+- **Circuit faults that the model did not catch.** Candidates for the planted fault that must move a model figure were tried on copies of the netlist with the model's decks at tt and ss_cold, before its IF fit took the outputs: the IF amplifier's degeneration with a decimal slip in its length (HL IIP3 +4.5 dBm at tt), its bleed with a decimal slip in its width (gain collapses, IIP3 rises), the main replica mirrors on NB instead of PB (+3.9 dBm), and at seven units instead of 27 (+2.4 dBm at tt, -1.88 dBm at ss_cold). The fault kept is the mirrors left at one unit (-10.8 dBm at tt, and -13.6 dBm at its worst corner in the CI run of the repaired benches). To cut CI time it is now judged by `s11`, the shortest bench that shows it: on a copy with the patch applied, `signoff sim signoff/mixer.toml s11 --corner tt,ss_cold,ff_hot` read S11 of -2.9, -2.2 and -4.3 dB and `main_current` of 1.6 to 2.2, with 0.05 to 0.15 mA in each main device.
 - **Two-tone level at ss_cold.** At -25 dBm a tone the bench read +9.50 dBm HL at ss_cold, 6 dB above its readings at -20 to -10 dBm, because the IM3 products sat near a component that grows 1:1 with the tones (see Two-tone level). The design notes' breakdown had taken it as the back end cancelling the Gm stage. The bench now reads IIP3 at -15 dBm a tone.
 - **Quad gate bias through pass gates at mid-rail.** The transmission gates that joined VGQA and VGQB to one replica sat near threshold at ss_cold, so the nets took microseconds to recover from the charge that the LO's start pulls off the gates, and the drift read as a component at the IM3 frequencies. Fixed with a replica on each net and an enable switch at its source (see Settling after the LO starts).
 - **IF amplifier input coupling slower than the quad.** With the quad fixed, 3 pF into 50 kohm to an 8 kohm VCM still moved the IM3 products for about 1 us. Fixed with 26 kohm bias resistors; a decoupling capacitor on VCM did nothing and was not kept.
@@ -448,4 +456,5 @@ Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt`. The IF amplifier's g
 - **Duty probe that cannot fail.** See Start-up figures. Fixed by slicing at the mean and holding the swing.
 - **A noise sideband left out.** The model's noise estimate left out the upper sideband of 5 f_LO. Found by a known-answer case; mended.
 - **A pytest tolerance that could not fail.** `pytest.approx` with only a relative tolerance keeps its absolute tolerance of 1e-12, which passes any two noise densities near 1e-16 V^2/Hz. The case now sets abs=0 and fails with the sideband left out.
+- **CI time on a slower machine.** The commit whose CI had taken 22.4 minutes and 126 CPU-minutes took 45.5 minutes and 271 CPU-minutes on this machine, over the 30 minutes and about 150 CPU-minutes aimed for. Cause: slower cores that lose more under load, with 17 ngspice runs on 8 cores, and the main-bias fault rerunning the model bench at three corners. Fixed by judging that fault with `s11` and running the HG two-tone at tt alone (see CI time): 27.6 minutes and 165 CPU-minutes, still above the 150 aimed for.
 - **The search for the low-level component.** Time step, tolerances and device bypass were ruled out before the LO buffer was found to set it (see Two-tone level); its stage is still open.
