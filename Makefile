@@ -21,26 +21,9 @@ layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/gm.gds doc/gm_layout.png
 	$(PYTHON_EXE) layout/png.py build/layout/quad.gds doc/quad_layout.png
 
-# mixer.toml's run leaves cores idle near its end (power after the iip2 samples, then its
-# faults), so the other configurations run beside it. Their output is kept in build/logs and
-# printed whole after the mixer's, so each block still ends with its own verdict; a run that
-# leaves no exit status counts as failed.
-OTHER_CONFIGS := $(filter-out signoff/mixer.toml,$(SIGNOFF_CONFIGS))
-
 signoff: layout
 	@cat signoff/pending
-	@mkdir -p build/logs && rm -f build/logs/*.rc build/logs/*.log
-	@for config in $(OTHER_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & \
-	done; \
-	status=0; signoff run signoff/mixer.toml || status=1; wait; \
-	for config in $(OTHER_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    cat build/logs/$$name.log; \
-	    [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed or left no exit status"; status=1; }; \
-	done; \
-	exit $$status
+	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # Every simulation target depends on layout, because gm and quad are simulated extracted.
 conv-gain: layout

@@ -77,7 +77,7 @@ bash .ci/run        # installs what is missing, then runs the tests: make check
 make conv-gain      # the main job: conversion gain of the whole mixer at tt
 ```
 
-`make check` runs the pytest cases of `model/`, draws gm and quad (`make layout`, into `build/layout/`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`: `mixer.toml` in the foreground, `gm.toml` and `quad.toml` beside it with their output printed whole after it. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+`make check` runs the pytest cases of `model/`, draws gm and quad (`make layout`, into `build/layout/`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 Records and design runs that CI does not make:
 
