@@ -99,9 +99,9 @@ Every simulation target draws the layout first, so each works on a fresh clone. 
 
 ## CI time
 
-The last `.ci/run`, on a clean clone with an empty HOME on the 8-core development machine with nothing else running, took 27.6 minutes of wall time and 165 CPU-minutes (9839 s user, 61 s system): SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml`. `mixer.toml` took 1270 s for its rows and 133 s for its three planted faults, `quad.toml` 122 s and 117 s, `gm.toml` a few seconds. On 2 cores the same CPU time would take about 83 minutes, inside CI's 120 (an estimate; no 2-core run was made).
+`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, was run twice on these benches and the same code, and passed both times: SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml`. The first took 27.6 minutes of wall time and 165 CPU-minutes (9839 s user, 61 s system), with `mixer.toml` at 1270 s for its rows and 133 s for its three planted faults and `quad.toml` at 122 s and 117 s. The second, whose commit changed only documents, took 30.4 minutes and 177 CPU-minutes (1352 s and 159 s, 146 s and 150 s). `gm.toml` takes a few seconds. So the wall time sits at the 30 minutes aimed for, and the CPU time is 10 to 18 % over the 150 CPU-minutes aimed for. On 2 cores that CPU time would take 83 to 89 minutes, inside CI's 120 (an estimate; no 2-core run was made).
 
-CPU time of one run of each bench at tt, measured with `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` (gm and quad extracted) on the same machine, and the wall time of each run inside that CI run, from the times of the files each run left in `build/signoff`. While the CI run's model and iip2 jobs overlapped, up to 15 ngspice runs shared the 8 cores, so a run there takes two to three times its time alone.
+CPU time of one run of each bench at tt, measured with `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` (gm and quad extracted) on the same machine, and the wall time of each run inside the first of those CI runs, from the times of the files each run left in `build/signoff`. While the CI run's model and iip2 jobs overlapped, up to 15 ngspice runs shared the 8 cores, so a run there takes two to three times its time alone.
 
 | Bench | CPU time of one run alone | Wall time a run in CI | Runs in CI |
 |---|---|---|---|
@@ -113,4 +113,4 @@ CPU time of one run of each bench at tt, measured with `/usr/bin/time` around `s
 | hold, ifamp_op | 0.3 min each | 0.3 to 0.5 min | 1 and 3 |
 | s11, stability | under 0.1 min each | under 0.1 min | 3 each, and s11 3 more for a fault |
 
-A two-tone run in one mode is about 6 CPU-minutes of the model bench's time on this machine (1.4 us at a 4 ps step, extracted). Every bench's time limit is at least twice its wall time in that run: the model's 30 minutes against 13.3, the others' 30 minutes against at most 6.8. An earlier run of the same benches, with the main-bias fault judged by the model bench and the HG two-tone at every corner, took 22.4 minutes and 126 CPU-minutes on an earlier development machine and 45.5 minutes and 271 CPU-minutes on this one, where conv_gain alone takes 131 s against 85 s there. `doc/design_notes.md` (section CI time) gives what moved.
+A two-tone run in one mode is about 6 CPU-minutes of the model bench's time on this machine (1.4 us at a 4 ps step, extracted). Every bench's time limit is at least twice its wall time in that run: the model's 30 minutes against 13.3, the others' 30 minutes against at most 6.8. Running `gm.toml` and `quad.toml` beside `mixer.toml` was tried and taken out again: the extra load made the whole run slower (31.8 minutes, 217 CPU-minutes). An earlier run of the same benches, with the main-bias fault judged by the model bench and the HG two-tone at every corner, took 22.4 minutes and 126 CPU-minutes on an earlier development machine and 45.5 minutes and 271 CPU-minutes on this one, where conv_gain alone takes 131 s against 85 s there. `doc/design_notes.md` (section CI time) gives what moved.

@@ -127,14 +127,18 @@ The noise case found that the model left out the upper sideband of 5 f_LO (12.12
 
 ## CI time
 
-Run: `.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, twice on this machine.
+Run: `.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, four times on this machine.
 
 | Commit of the run | Wall time | CPU time | `mixer.toml` rows / faults | `quad.toml` rows / faults |
 |---|---|---|---|---|
 | Benches repaired, main-bias fault judged by the model bench, HG two-tone at every corner | 45.5 min | 271 min | 1548 s / 939 s | 113 s / 118 s |
 | Main-bias fault judged by `s11`, HG two-tone at tt alone | 27.6 min | 165 min | 1270 s / 133 s | 122 s / 117 s |
+| The same, after a commit of documents alone | 30.4 min | 177 min | 1352 s / 159 s | 146 s / 150 s |
+| The same with `gm.toml` and `quad.toml` run beside `mixer.toml` (taken out again) | 31.8 min | 217 min | 1761 s / 143 s | 469 s / 380 s |
 
-Both passed: SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` with every failure in `signoff/pending`. The figures compared between the two (conversion gain, S11 and the model's HL IIP3 at three corners, power, the IIP2 of each of the 20 samples) agree to every printed digit. The first of them had taken 22.4 minutes and 126 CPU-minutes on an earlier development machine. On this one a conv_gain run alone takes 131 s against 85 s there, and under load the gap grows: with up to 17 ngspice runs on the 8 cores, a conv_gain run took 8.7 minutes of wall time.
+All passed: SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` with every failure in `signoff/pending`. The figures compared between the first two (conversion gain, S11 and the model's HL IIP3 at three corners, power, the IIP2 of each of the 20 samples) agree to every printed digit. The first of them had taken 22.4 minutes and 126 CPU-minutes on an earlier development machine. On this one a conv_gain run alone takes 131 s against 85 s there, and under load the gap grows: with up to 17 ngspice runs on the 8 cores, a conv_gain run took 8.7 minutes of wall time.
+
+The same code ran 27.6 and 30.4 minutes, so the wall time sits at the 30 minutes aimed for and the CPU time 10 to 18 % over the 150 CPU-minutes aimed for. Running the other configurations beside the mixer's, to fill the cores that its end leaves idle, loaded the machine more and made every run slower, so `make signoff` runs them one after another again.
 
 Wall time of each run in the second, from the times of the files that each run left in `build/signoff` (up to 15 ngspice runs shared the 8 cores while the model and iip2 runs overlapped):
 
@@ -157,7 +161,7 @@ What the changes bought, against the third landing's 49.3 minutes and 252 CPU-mi
 - The main-bias fault (the gate replica mirrors left at one unit) is judged by `s11`, which reads S11 of -2.2 to -4.3 dB on the patched copy, in place of the model bench at three corners, which took 15.6 minutes of the first run's wall time here.
 - A larger step was tried and not taken: at 8 ps the two-tone read HL IIP3 within 0.08 dB and conv_gain within 0.01 dB of the 4 ps figures at the three corners, but neither ran measurably faster (6.1 CPU-minutes a two-tone run and 2.5 a conv_gain run, with the six runs going at once), which suggests that ngspice's error control, not the step limit, sets the step (`signoff sim ... two_tone --corner tt,ss_cold,ff_hot --at lin=1` and `conv_gain` on a copy with the step changed, gm and quad extracted).
 
-The spec part of `mixer.toml` ends with `power`, which signoff starts after the 20 iip2 samples. On 2 cores the whole run would need about 83 minutes of CPU time a core, inside CI's 120 (an estimate; no 2-core run was made). The model bench's limit is 30 minutes, 2.3 times its wall time here; every other bench keeps signoff's 30 minutes, at least 4 times its wall time.
+The spec part of `mixer.toml` ends with `power`, which signoff starts after the 20 iip2 samples. On 2 cores the whole run would need 83 to 89 minutes of CPU time a core, inside CI's 120 (an estimate; no 2-core run was made). The model bench's limit is 30 minutes, 2.3 times its wall time here; every other bench keeps signoff's 30 minutes, at least 4 times its wall time.
 
 ## Linearisation redesign
 
@@ -456,5 +460,5 @@ Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt`. The IF amplifier's g
 - **Duty probe that cannot fail.** See Start-up figures. Fixed by slicing at the mean and holding the swing.
 - **A noise sideband left out.** The model's noise estimate left out the upper sideband of 5 f_LO. Found by a known-answer case; mended.
 - **A pytest tolerance that could not fail.** `pytest.approx` with only a relative tolerance keeps its absolute tolerance of 1e-12, which passes any two noise densities near 1e-16 V^2/Hz. The case now sets abs=0 and fails with the sideband left out.
-- **CI time on a slower machine.** The commit whose CI had taken 22.4 minutes and 126 CPU-minutes took 45.5 minutes and 271 CPU-minutes on this machine, over the 30 minutes and about 150 CPU-minutes aimed for. Cause: slower cores that lose more under load, with 17 ngspice runs on 8 cores, and the main-bias fault rerunning the model bench at three corners. Fixed by judging that fault with `s11` and running the HG two-tone at tt alone (see CI time): 27.6 minutes and 165 CPU-minutes, still above the 150 aimed for.
+- **CI time on a slower machine.** The commit whose CI had taken 22.4 minutes and 126 CPU-minutes took 45.5 minutes and 271 CPU-minutes on this machine, over the 30 minutes and about 150 CPU-minutes aimed for. Cause: slower cores that lose more under load, with 17 ngspice runs on 8 cores, and the main-bias fault rerunning the model bench at three corners. Fixed by judging that fault with `s11` and running the HG two-tone at tt alone (see CI time): 27.6 and 30.4 minutes and 165 and 177 CPU-minutes in two runs, still above the 150 CPU-minutes aimed for.
 - **The search for the low-level component.** Time step, tolerances and device bypass were ruled out before the LO buffer was found to set it (see Two-tone level); its stage is still open.
