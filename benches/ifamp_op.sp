@@ -17,7 +17,7 @@ VIF vdd vdd_if 0 $ IF amplifier supply alone
 VLIN lin_drive 0 {vdd}
 RLIN lin_drive lin_en 1k
 RHOLD 0 lo_hold 1k
-XBIAS lin_en lo_hold igm1 igm2 vga vgqa vgqb vqch ibif pb nb vdd 0 bias
+XBIAS lin_en lo_hold igm1 igm2 vga vat vgqa vgqb vqch ibif pb nb vdd 0 bias
 XSTARTUP pb nb vdd 0 startup
 CWIBIF ibif 0 10f
 
@@ -49,7 +49,7 @@ let ifamp_ma = i(vif)*1e3
 let ifamp_ibif_ua = @m.xbias.xmpif.msky130_fd_pr__pfet_01v8[id]*1e6
 let ifamp_pair_ma = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id])*1e3
 let ifamp_cm_v = (v(ifp) + v(ifn))/2
-let margin = vector(10)
+let margin = vector(11)
 let margin[0] = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin[1] = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let margin[2] = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
@@ -61,6 +61,7 @@ let margin[6] = @m.xdut.xmpref.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmpref.ms
 let margin[7] = @m.xdut.xmprep.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmprep.msky130_fd_pr__pfet_01v8[vdsat]
 let margin[8] = @m.xdut.xmb1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
 let margin[9] = @m.xdut.xmb2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
+let margin[10] = @m.xdut.xmtail2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmtail2.msky130_fd_pr__nfet_01v8[vdsat]
 let ifamp_headroom_mv = vecmin(margin)*1e3
 let ifamp_tail_v = v(xdut.tail)
 let ifamp_vcm_v = v(xdut.vcm)

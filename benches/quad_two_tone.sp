@@ -41,7 +41,7 @@ RLON lon_open lon 50
 XQUAD dp dn loa lob xp xn vgqa vgqb vqch 0 quad
 XIFAMP xp xn ifp ifn ibif vdd 0 ifamp
 XLOBUF lop lon loa lob lo_hold vdd 0 lobuf
-XBIAS lin_en lo_hold igm1 igm2 vga vgqa vgqb vqch ibif pb nb vdd 0 bias
+XBIAS lin_en lo_hold igm1 igm2 vga vat vgqa vgqb vqch ibif pb nb vdd 0 bias
 XSTARTUP pb nb vdd 0 startup
 
 * WIRE LOADS BETWEEN BLOCKS
@@ -54,6 +54,7 @@ C8 xn 0 20f
 C9 igm1 0 10f
 C15 igm2 0 10f
 C10 vga 0 10f
+C16 vat 0 10f
 C11 vgqa 0 10f
 C12 vgqb 0 10f
 C13 vqch 0 10f

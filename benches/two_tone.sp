@@ -138,5 +138,42 @@ let im3_dbm = 10*log10(im3^2/100/1e-3)
 
 print pin1_dbm pin2_dbm iip3_dbm iip3_low_dbm iip3_high_dbm iip3_hold_dbm iip3_drain_dbm
 print c1_mag c1_phase_deg hold_over_drain_db tone_gain_db out_dbm im3_dbm
+
+* IM3 PHASORS
+* Each product over its nearer tone, turned by that tone's phase step and divided by the available
+* amplitude squared, so its magnitude is one over the IIP3 amplitude squared (1/V^2) and its angle
+* is that of the Gm stage's c3 over c1 (180 degrees is compressive). The output lies at IF, below
+* the LO, where every phase is mirrored, so it is conjugated back to the RF sense.
+let w = 2*pi*20e6*t
+let out_c1 = 2*(mean(out*cos(w)) - j(mean(out*sin(w))))
+let w = 2*pi*19e6*t
+let out_c2 = 2*(mean(out*cos(w)) - j(mean(out*sin(w))))
+let w = 2*pi*21e6*t
+let out_cl = 2*(mean(out*cos(w)) - j(mean(out*sin(w))))
+let w = 2*pi*18e6*t
+let out_ch = 2*(mean(out*cos(w)) - j(mean(out*sin(w))))
+let w = 2*pi*(frf + 1e6)*t
+let drain_c2 = 2*(mean(drain*cos(w)) - j(mean(drain*sin(w))))
+let w = 2*pi*(frf - 1e6)*t
+let drain_cl = 2*(mean(drain*cos(w)) - j(mean(drain*sin(w))))
+let w = 2*pi*(frf + 2e6)*t
+let drain_ch = 2*(mean(drain*cos(w)) - j(mean(drain*sin(w))))
+let step1 = (out_c1/mag(out_c1))/(out_c2/mag(out_c2))
+let rho = out_cl/out_c1/step1
+let rho = (real(rho) - j(imag(rho)))/avail1^2
+let out_low_re = real(rho)
+let out_low_im = imag(rho)
+let rho = out_ch/out_c2*step1
+let rho = (real(rho) - j(imag(rho)))/avail2^2
+let out_high_re = real(rho)
+let out_high_im = imag(rho)
+let step1 = (drain_f1/mag(drain_f1))/(drain_c2/mag(drain_c2))
+let rho = drain_cl/drain_f1/step1/avail1^2
+let drain_low_re = real(rho)
+let drain_low_im = imag(rho)
+let rho = drain_ch/drain_c2*step1/avail2^2
+let drain_high_re = real(rho)
+let drain_high_im = imag(rho)
+print out_low_re out_low_im out_high_re out_high_im drain_low_re drain_low_im drain_high_re drain_high_im
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias LIN_EN LO_HOLD IGM1 IGM2 VGA VGQA VGQB VQCH IBIF PB NB VDD VSS
+.subckt bias LIN_EN LO_HOLD IGM1 IGM2 VGA VAT VGQA VGQB VQCH IBIF PB NB VDD VSS
 * Junction areas: one finger of width W has ad = as = 0.29*W and pd = ps = 2*(W + 0.29),
 * nf fingers of total width W have ad = as = 0.29*W and pd = ps = W + 0.58*(nf/2 + 1).
 
@@ -19,14 +19,24 @@ CWREF NREF VSS 5f $ wire-load estimate
 XMPGM1 IGM1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=27 ad=31.32 as=31.32 pd=116.4 ps=116.4 $ 27 units, 108 uA for 1.2 mA a main device
 XMPGM2 IGM2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=27 ad=31.32 as=31.32 pd=116.4 ps=116.4 $ 27 units
 
-* AUX GATE REPLICA
-* Retune these with the aux pair: replica size and its one-unit (24 uA) sink.
-XMPGA VGA VGA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/4 of an aux device
-XMNGA VGA LIN_EN AUX_SINK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small drop at 24 uA
-XMNGA_SINK AUX_SINK NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one NMOS unit
-XMPGA_OFF VGA LIN_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, VGA has no DC load
-XCGA VDD VGA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF decoupling to VDD
-CWGA AUX_SINK VSS 5f $ wire-load estimate
+* AUX PAIR BIAS
+* VGA sits one aux gate-source drop above a tail-like diode, so the aux tail keeps about 0.5 V of Vds
+* at every corner. The tail mirror is fed through a switch that LIN_EN opens, and VAT is then pulled to
+* VSS, which turns the aux pair off in HG.
+XMPGA VGA PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 4 uA
+XMNGA VGA VGA AUX_LEVEL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ aux finger near its own density
+XMNGL AUX_LEVEL AUX_LEVEL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit, the tail's level
+XCGA VGA VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF decoupling
+XMPAT AT_FEED PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.74 ps=9.74 $ two units, 8 uA
+XMNATS AT_FEED LIN_EN VAT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable
+XMNAT VAT VAT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:4.8 with the aux tail, 39 uA at tt, the model's small-signal null
+XMNATOFF VAT LIN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail off in HG
+XMPLIN LIN_N LIN_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
+XMNLIN LIN_N LIN_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
+XCAT VAT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds the tail gate against its drain's 2f
+CWAL AUX_LEVEL VSS 5f $ wire-load estimate
+CWAF AT_FEED VSS 5f $ wire-load estimate
+CWLN LIN_N VSS 5f $ wire-load estimate
 
 * QUAD CHANNEL LEVEL
 * Five equal upper segments over a shorter lower leg set VQCH near VDD/13.5 by ratio alone, so

@@ -1,6 +1,6 @@
 * Junction areas: ad = as = 0.29*W, pd = ps = W + 0.58*(nf/2+1) for nf fingers
 
-.subckt gm RFP RFN DP DN IGM1 IGM2 VGA VDD VSS
+.subckt gm RFP RFN DP DN IGM1 IGM2 VGA VAT VDD VSS
 
 * MAIN COMMON-GATE PAIR
 XM1 DP G1 RFP VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=50.9 ps=50.9   $ 2gm = 20 mS at 1 mA for 50 ohm a side
@@ -26,11 +26,17 @@ XRL1 VDD DP VSS sky130_fd_pr__res_high_po_5p73 l=2.5   $ 214 ohm, running c1 nea
 XRL2 VDD DN VSS sky130_fd_pr__res_high_po_5p73 l=2.5
 
 * POST-DISTORTION AUX PAIR
-XM3 DP GA1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2   $ about 40 uA; no size or bias of it cancels this stage, see the design notes
-XM4 DN GA2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
-XC3 GA1 DP sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF against about 15 fF of aux gate
-XC4 GA2 DN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XR3 VGA GA1 VSS sky130_fd_pr__res_high_po_0p35 l=20
+* A differential pair on the drains, each gate driven from its own drain through a divider of about
+* 0.8. Its tanh takes current off a drain less and less as the swing grows, which expands the drains
+* where the stage compresses, and the tail keeps its even-order currents off the drains.
+XM3 DP GA1 ASRC VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=17.74 ps=17.74   $ moderate inversion at 24 uA, the null barely moves from 16 to 32 um
+XM4 DN GA2 ASRC VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=17.74 ps=17.74
+XC3 GA1 DP sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 100 fF
+XC4 GA2 DN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XC5 GA1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ 20 fF, with the aux gate about 0.8 of the drain swing
+XC6 GA2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XR3 VGA GA1 VSS sky130_fd_pr__res_high_po_0p35 l=20   $ 21 kohm, holds the gates at the tone spacing
 XR4 VGA GA2 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XMT ASRC VAT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=26.32 ps=26.32   $ six NMOS units, 48 uA at tt, none in HG
 
 .ends gm

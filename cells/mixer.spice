@@ -4,7 +4,7 @@
 XLT RFP RFN VSS lt
 
 * SIGNAL PATH
-XGM RFP RFN DP DN IGM1 IGM2 VGA VDD VSS gm
+XGM RFP RFN DP DN IGM1 IGM2 VGA VAT VDD VSS gm
 XQUAD DP DN LOA LOB XP XN VGQA VGQB VQCH VSS quad
 XIFAMP XP XN IFP IFN IBIF VDD VSS ifamp
 
@@ -12,7 +12,7 @@ XIFAMP XP XN IFP IFN IBIF VDD VSS ifamp
 XLOBUF LOP LON LOA LOB LO_HOLD VDD VSS lobuf
 
 * BIAS
-XBIAS LIN_EN LO_HOLD IGM1 IGM2 VGA VGQA VGQB VQCH IBIF PB NB VDD VSS bias
+XBIAS LIN_EN LO_HOLD IGM1 IGM2 VGA VAT VGQA VGQB VQCH IBIF PB NB VDD VSS bias
 XSTARTUP PB NB VDD VSS startup
 
 * WIRE LOADS BETWEEN BLOCKS
@@ -27,6 +27,7 @@ C8 XN VSS 20f
 C9 IGM1 VSS 10f
 C15 IGM2 VSS 10f
 C10 VGA VSS 10f
+C16 VAT VSS 10f
 C11 VGQA VSS 10f
 C12 VGQB VSS 10f
 C13 VQCH VSS 10f
