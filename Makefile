@@ -7,7 +7,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test layout layout-png signoff conv-gain model two-tone band s11-record records dc-fit clean
+.PHONY: check test layout layout-png signoff conv-gain model two-tone band s11-record phasors aux-sweep iip3-samples crossings-two-tone records clean
 
 check: test signoff
 
@@ -38,18 +38,30 @@ two-tone: layout
 	signoff sim signoff/mixer.toml two_tone --corner $(CORNERS) --at ptone=$(LEVELS) --at lin=1,0 --out build/records/two_tone
 
 band: layout
-	signoff sim signoff/mixer.toml two_tone --corner tt --at frf=$(BAND) --at lin=1,0 --out build/records/band
+	signoff sim signoff/mixer.toml two_tone --corner $(CORNERS) --at frf=$(BAND) --at lin=1,0 --out build/records/band
 
 s11-record: layout
 	signoff sim signoff/mixer.toml s11 --corner $(CORNERS) --out build/records/s11
 
-# Needs make model, make two-tone, make band and make s11-record first.
+# The stage's, the aux's and the back end's IM3 as phasors, and the aux tail swept about its bias
+phasors: layout
+	signoff sim signoff/mixer.toml phasors --corner $(CORNERS) --out build/records/phasors
+
+aux-sweep: layout
+	signoff sim signoff/mixer.toml aux_sweep --corner $(CORNERS) --out build/records/aux_sweep
+
+# The model's LIN_EN improvement over the 20 mismatch samples of the iip2 row
+iip3-samples: layout
+	signoff sim signoff/mixer.toml phasors --corner tt --samples 20 --out build/records/iip3_samples
+	python3 records/samples.py build/records/iip3_samples
+
+crossings-two-tone: layout
+	signoff sim signoff/design/crossings.toml two_tone --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --at lin=1,0 --out build/records/crossings
+
+# Needs make phasors, make two-tone, make band and make s11-record first.
 records:
 	python3 records/plot.py
 	python3 records/s11.py
-
-dc-fit: layout
-	signoff sim signoff/mixer.toml dc_fit --corner $(CORNERS) --out build/dc_fit
 
 clean:
 	rm -rf build

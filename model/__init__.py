@@ -1,4 +1,3 @@
 from model.wrdata import WrdataError, read_wrdata
 from model.taylor import taylor_fit, taylor_terms
-from model.drain import DrainSolution, solve_drain
 from model.iip3 import iip3_amplitude, dbm, zero_crossings

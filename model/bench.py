@@ -20,7 +20,7 @@ def show(name, value):
 
 
 def quad_off_plan(f_rf=sims.F_RF):
-    injections = ("mainp", "mainn", "drainp", "drainn")
+    injections = ("mainp", "mainn", "drainp", "drainn", "auxp", "auxn")
     plan = {"rf": sims.mixer_frequencies(f_rf)}
     plan.update({name: sims.mixer_frequencies(f_rf) for name in ("sp", "sn", "xp", "xn")})
     plan.update({name: [f_rf] for name in injections})
@@ -29,7 +29,7 @@ def quad_off_plan(f_rf=sims.F_RF):
 
 
 def held_plan(f_rf=sims.F_RF, spacing=sims.F_SPACING):
-    return {"cmmain": [spacing, 2 * f_rf], "cmdrain": [spacing, 2 * f_rf]}
+    return {name: [spacing, 2 * f_rf] for name in ("cmmain", "cmdrain", "cmaux")}
 
 
 def measure(corner, tag, lin):
@@ -45,8 +45,7 @@ def measure(corner, tag, lin):
 def scaled_aux(fits, factor):
     result = dict(fits)
     for side in ("p", "n"):
-        result[f"aux_{side}"] = {powers: value * factor if powers[0] > 0 else value
-                                 for powers, value in fits[f"aux_{side}"].items()}
+        result[f"aux_{side}"] = {powers: value * factor for powers, value in fits[f"aux_{side}"].items()}
     return result
 
 

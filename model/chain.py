@@ -62,7 +62,8 @@ def build_quad(fits, drive, responses, average=False):
 
 # GM STAGE
 
-GM_NODES = {"p": ("g1", "rfp", "dp", "ga1"), "n": ("g2", "rfn", "dn", "ga2")}
+GM_NODES = {"p": ("g1", "rfp", "dp", "ga1", "asrc"), "n": ("g2", "rfn", "dn", "ga2", "asrc")}
+ROLES = ("gate", "source", "drain", "aux", "tail")
 
 
 def split_main(coefficients):
@@ -71,30 +72,38 @@ def split_main(coefficients):
     return floating, drain
 
 
+def aux_terms(fit):
+    """The aux fit's terms that move with its gate or common source. Its drain-only terms are
+    the main device's and the load's, which the main fit already holds."""
+    return {powers: value for powers, value in fit.items() if powers[0] + powers[1] > 0}
+
+
 def gm_currents(fits, side, voltages):
-    """Nonlinear currents of one side, as (floating drain-to-source, into the drain node),
-    for Series node voltages {gate, source, drain, aux}."""
+    """Nonlinear currents of one side, as (main device drain to source, into the drain node,
+    aux device drain to its common source), for Series node voltages {gate, source, drain,
+    aux, tail}."""
     floating, drain_only = split_main(fits[f"main_{side}"])
-    aux_gate = {powers: value for powers, value in fits[f"aux_{side}"].items() if powers[0] > 0}
     variables = (voltages["gate"], voltages["source"], voltages["drain"])
     through = polynomial(floating, variables)
-    into_drain = (polynomial(drain_only, variables)
-                  + polynomial(aux_gate, (voltages["aux"], voltages["drain"]))) * -1.0
-    return through, into_drain
+    into_drain = polynomial(drain_only, variables) * -1.0
+    aux = polynomial(aux_terms(fits[f"aux_{side}"]), (voltages["aux"], voltages["tail"], voltages["drain"]))
+    return through, into_drain, aux
+
+
+CM_INJECTIONS = ("cmmain", "cmdrain", "cmaux")   # in the order gm_currents returns them
 
 
 def second_order_voltages(currents, responses_cm, side):
     """Node voltages at the tone spacing and near 2f from common-mode second-order currents."""
-    gate, source, drain, aux = GM_NODES[side]
-    through, into_drain = currents
-    result = {name: Series() for name in ("gate", "source", "drain", "aux")}
-    for key in set(through.terms.get(2, {})) | set(into_drain.terms.get(2, {})):
+    result = {name: Series() for name in ROLES}
+    keys = set().union(*(current.terms.get(2, {}) for current in currents))
+    for key in keys:
         if key == (0, 0):
             continue   # the DC shift moves no third-order product
         frequency = key[0] * responses_cm.f1 + key[1] * responses_cm.f2
-        for name, node in zip(("gate", "source", "drain", "aux"), (gate, source, drain, aux)):
-            value = (responses_cm("cmmain", frequency, node) * through.at(2, key)
-                     + responses_cm("cmdrain", frequency, node) * into_drain.at(2, key))
+        for name, node in zip(ROLES, GM_NODES[side]):
+            value = sum(responses_cm(injection, frequency, node) * current.at(2, key)
+                        for injection, current in zip(CM_INJECTIONS, currents))
             result[name] = result[name] + Series({2: {key: value}})
     return result
 
@@ -120,13 +129,12 @@ def quad_second_order(fits, first, responses_cm):
     for side in GM_NODES:
         voltages = {name: Series.tones(first[side][name], first[side][name]) for name in first[side]}
         currents.append(gm_currents(fits, side, voltages))
-    through = (currents[0][0] + currents[1][0]) * 0.5
-    into_drain = (currents[0][1] + currents[1][1]) * 0.5
+    common = [(p + n) * 0.5 for p, n in zip(*currents)]
 
     def phasor(key, net):
         frequency = key[0] * responses_cm.f1 + key[1] * responses_cm.f2
-        return 2 * (responses_cm("cmmain", frequency, net) * through.at(2, key)
-                    + responses_cm("cmdrain", frequency, net) * into_drain.at(2, key))
+        return 2 * sum(responses_cm(injection, frequency, net) * current.at(2, key)
+                       for injection, current in zip(CM_INJECTIONS, common))
 
     nets = ("sp", "sn", "xp", "xn")
     return {LOWER: {net: (phasor((2, 0), net), phasor((1, -1), net)) for net in nets},
@@ -134,16 +142,24 @@ def quad_second_order(fits, first, responses_cm):
 
 
 def gm_third_order(fits, first, responses_cm):
-    """IM3 phasors of the nonlinear currents of both sides, {side: (through, into drain)},
-    for first-order node phasors first[side][name] of one tone (both tones alike)."""
+    """IM3 phasors of the nonlinear currents of both sides, {side: (main through, into drain,
+    aux through)}, for first-order node phasors first[side][name] of one tone (both tones alike)."""
     result = {}
     for side in GM_NODES:
         voltages = {name: Series.tones(first[side][name], first[side][name]) for name in first[side]}
         second = second_order_voltages(gm_currents(fits, side, voltages), responses_cm, side)
         total = {name: voltages[name] + second[name] for name in voltages}
-        through, into_drain = gm_currents(fits, side, total)
-        result[side] = {key: (2 * through.at(3, key), 2 * into_drain.at(3, key)) for key in (LOWER, UPPER)}
+        currents = gm_currents(fits, side, total)
+        result[side] = {key: tuple(2 * current.at(3, key) for current in currents) for key in (LOWER, UPPER)}
     return result
+
+
+def gm_injected(responses, gm_im3, side, key, frequency, node):
+    """The voltage at node from one side's Gm-stage IM3 currents."""
+    through, into_drain, aux = gm_im3[side][key]
+    return (responses(f"main{side}", frequency, node) * through
+            + responses(f"drain{side}", frequency, node) * into_drain
+            + responses(f"aux{side}", frequency, node) * aux)
 
 
 # IF AMPLIFIER
@@ -177,7 +193,7 @@ def first_order(quad, responses, f_rf):
     first = {}
     for side, names in GM_NODES.items():
         first[side] = {}
-        for role, node in zip(("gate", "source", "drain", "aux"), names):
+        for role, node in zip(ROLES, names):
             value = 2 * responses("rf", f_rf, node)
             value -= sum(responses(injection, f_rf, node) * drawn[(injection, 0)] for injection in sides)
             first[side][role] = value
@@ -223,14 +239,8 @@ def chain(fits, drive, responses, responses_cm, f_rf, average=False):
 
     results = {}
     for key, label in ((LOWER, "lower"), (UPPER, "upper")):
-        source_im3 = {}
-        for node in sides:
-            value = 0
-            for side in gm_names:
-                through, into_drain = gm_im3[side][key]
-                value += responses(f"main{side}", f_rf, node) * through
-                value += responses(f"drain{side}", f_rf, node) * into_drain
-            source_im3[(node, 0)] = value
+        source_im3 = {(node, 0): sum(gm_injected(responses, gm_im3, side, key, f_rf, node) for side in gm_names)
+                      for node in sides}
         mixed_im3 = quad.mixed_currents(linear, quad_second[key])
         gm_part = quad.solve(f_rf, source_im3)
         quad_part = quad.solve(f_rf, {}, quad_im3)
@@ -240,24 +250,27 @@ def chain(fits, drive, responses, responses_cm, f_rf, average=False):
             at_if = np.array([solution[("xp", -1)].conjugate(), solution[("xn", -1)].conjugate()])
             parts[name] = to_output @ at_if
 
-        # IM3 at the drains, for the stage breakdown
-        drawn_im3 = quad.currents_out(gm_part)
+        # IM3 at the drains, for the stage breakdown: the Gm stage's own currents with the quad's
+        # loading, and what the quad's cubic and mixed currents leave there
+        drawn_gm = quad.currents_out(gm_part)
+        drawn_back = {(node, 0): 0 for node in sides}
         for solution, extra in ((quad_part, quad_im3), (mixed_part, mixed_im3)):
             flow = quad.currents_out(solution)
             for node in sides:
-                drawn_im3[(node, 0)] += flow[(node, 0)] + extra[(node, 0)]
-        drain_im3 = 0
+                drawn_back[(node, 0)] += flow[(node, 0)] + extra[(node, 0)]
+        drain_gm = drain_back = 0
         for side, sign in (("p", 1), ("n", -1)):
             node = "dp" if side == "p" else "dn"
-            open_circuit = sum(responses(f"main{other}", f_rf, node) * gm_im3[other][key][0]
-                               + responses(f"drain{other}", f_rf, node) * gm_im3[other][key][1]
-                               for other in gm_names)
-            loading = sum(responses(injection, f_rf, node) * drawn_im3[(injection, 0)] for injection in sides)
-            drain_im3 += sign * (open_circuit - loading)
+            open_circuit = sum(gm_injected(responses, gm_im3, other, key, f_rf, node) for other in gm_names)
+            drain_gm += sign * (open_circuit - sum(responses(injection, f_rf, node) * drawn_gm[(injection, 0)]
+                                                   for injection in sides))
+            drain_back -= sign * sum(responses(injection, f_rf, node) * drawn_back[(injection, 0)]
+                                     for injection in sides)
         drawn_p, drawn_n = if_im3[key]
         parts["ifamp"] = -out_per_drawn @ np.array([drawn_p, drawn_n])
         total = sum(parts.values())
-        results[label] = {"total": total, "drain": drain_im3, **parts}
+        results[label] = {"total": total, "drain": drain_gm + drain_back,
+                          "drain_gm": drain_gm, "drain_back": drain_back, **parts}
 
     gain = abs(output)
     figures = {
@@ -267,6 +280,9 @@ def chain(fits, drive, responses, responses_cm, f_rf, average=False):
         "hold_over_drain_db": 20 * math.log10(abs(intermediate[0] - intermediate[1])
                                               / abs(first["p"]["drain"] - first["n"]["drain"])),
         "gates": gates,
+        "output": output,
+        "drain_fundamental": first["p"]["drain"] - first["n"]["drain"],
+        "im3": results,
     }
     drain_gain = abs(first["p"]["drain"] - first["n"]["drain"])
     for label, parts in results.items():

@@ -22,7 +22,7 @@ def plan():
     result = {"rf": sims.mixer_frequencies(F_TONE1) + sims.mixer_frequencies(F_TONE2)
               + sims.mixer_frequencies(sims.F_RF)}
     result.update({name: frames for name in ("sp", "sn", "xp", "xn")})
-    result.update({name: [F_IM2] for name in ("mainp", "mainn", "drainp", "drainn", "ifp", "ifn")})
+    result.update({name: [F_IM2] for name in ("mainp", "mainn", "drainp", "drainn", "auxp", "auxn", "ifp", "ifn")})
     return result
 
 
@@ -51,9 +51,10 @@ def terms(fits, drive, responses):
         value = 0
         for side in GM_NODES:
             voltages = {role: Series.tones(first1[side][role], first2[side][role]) for role in first1[side]}
-            through, into_drain = gm_currents(fits, side, voltages)
+            through, into_drain, aux = gm_currents(fits, side, voltages)
             value += responses(f"main{side}", F_IM2, node) * 2 * through.at(2, IM2)
             value += responses(f"drain{side}", F_IM2, node) * 2 * into_drain.at(2, IM2)
+            value += responses(f"aux{side}", F_IM2, node) * 2 * aux.at(2, IM2)
         source[(node, 0)] = value
     gm = to_output @ at_if(quad.solve(F_IM2, source), 0)
 

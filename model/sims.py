@@ -13,8 +13,8 @@ HARMONICS = 11    # LO harmonics kept by the quad's conversion matrix
 # Top-level names of the nets that the model reads and forces. The drawn cells keep their
 # labels (g1, ga1, sp ...) through extraction.
 GM_SIDES = {
-    "p": dict(gate="xdut.xgm.g1", source="rfp", drain="xdut.dp", aux="xdut.xgm.ga1"),
-    "n": dict(gate="xdut.xgm.g2", source="rfn", drain="xdut.dn", aux="xdut.xgm.ga2"),
+    "p": dict(gate="xdut.xgm.g1", source="rfp", drain="xdut.dp", aux="xdut.xgm.ga1", tail="xdut.xgm.asrc"),
+    "n": dict(gate="xdut.xgm.g2", source="rfn", drain="xdut.dn", aux="xdut.xgm.ga2", tail="xdut.xgm.asrc"),
 }
 QUAD_NODES = dict(sp="xdut.xquad.sp", sn="xdut.xquad.sn", xp="xdut.xp", xn="xdut.xn")
 SWITCHES = {   # name: (RF-side node, gate, IF-side node)
@@ -27,14 +27,14 @@ IFAMP_NODES = dict(gatep="xdut.xifamp.gatep", gaten="xdut.xifamp.gaten", ifp="if
 AC_NODES = dict(
     sp="xdut.xquad.sp", sn="xdut.xquad.sn", xp="xdut.xp", xn="xdut.xn",
     dp="xdut.dp", dn="xdut.dn", rfp="rfp", rfn="rfn",
-    g1="xdut.xgm.g1", g2="xdut.xgm.g2", ga1="xdut.xgm.ga1", ga2="xdut.xgm.ga2",
+    g1="xdut.xgm.g1", g2="xdut.xgm.g2", ga1="xdut.xgm.ga1", ga2="xdut.xgm.ga2", asrc="xdut.xgm.asrc",
     gatep="xdut.xifamp.gatep", gaten="xdut.xifamp.gaten",
     ifp="ifp", ifn="ifn", outp="ifp_ac", outn="ifn_ac",
 )
 
 # FIT SPANS
 # Half spans of each swept net and points across it
-GM_SPAN = dict(gate=0.04, source=0.04, drain=0.08, aux=0.06)
+GM_SPAN = dict(gate=0.04, source=0.04, drain=0.08, aux=0.06, tail=0.04)
 GM_POINTS = 9
 SWITCH_SPAN = 0.06
 SWITCH_GATE_STEP = 0.025
@@ -84,6 +84,8 @@ def _forcing(op):
     lines = []
     for side, names in GM_SIDES.items():
         for role, node in names.items():
+            if role == "tail" and side != "p":
+                continue   # one net, the aux pair's common source, forced once
             lines.append(f"VF{role}{side} {node} 0 dc {op[f'{role}_{side}']:.9g}")
     for name in ("sp", "sn", "xp", "xn"):
         lines.append(f"VF{name} {QUAD_NODES[name]} 0 dc {op[name]:.9g}")
@@ -121,11 +123,17 @@ def dc_fits(corner, lin, tag, op, vdd):
                          f"wrdata main_{side}_{tag}_{step}.txt gate source drain current")
         lines.append(f"alter vfsource{side} dc = {source:.9g}")
 
-        # AUX DEVICE, GATE AND DRAIN
-        lines.append(_dc(f"vfaux{side}", op[f"aux_{side}"], GM_SPAN["aux"], 13,
-                         f"vfdrain{side}", op[f"drain_{side}"], GM_SPAN["drain"], GM_POINTS))
-        lines.append(f"let aux = {_vector(names['aux'])}\nlet drain = {_vector(names['drain'])}\n"
-                     f"let current = i(vfdrain{side})\nwrdata aux_{side}_{tag}.txt aux drain current")
+        # AUX DEVICE
+        # Gate and drain swept, the pair's common source stepped
+        tail = op[f"tail_{side}"]
+        for step, offset in enumerate(_sweep_values(GM_SPAN["tail"], GM_POINTS)):
+            lines.append(f"alter vftailp dc = {tail + offset:.9g}")
+            lines.append(_dc(f"vfaux{side}", op[f"aux_{side}"], GM_SPAN["aux"], 13,
+                             f"vfdrain{side}", op[f"drain_{side}"], GM_SPAN["drain"], GM_POINTS))
+            lines.append(f"let aux = {_vector(names['aux'])}\nlet tail = {_vector(names['tail'])}\n"
+                         f"let drain = {_vector(names['drain'])}\nlet current = i(vfdrain{side})\n"
+                         f"wrdata aux_{side}_{tag}_{step}.txt aux tail drain current")
+        lines.append(f"alter vftailp dc = {tail:.9g}")
 
     # SWITCHES
     # Each gate over the whole LO swing and 0.1 V past both rails, its RF-side terminal swept
@@ -161,21 +169,20 @@ def dc_fits(corner, lin, tag, op, vdd):
     return read_fits(corner, tag, op)
 
 
+def _stepped_fit(corner, name, side, roles, op):
+    """Fit of the current drawn out of the drain node by the devices on it, from the sweeps
+    written at each step, against the named nets' offsets from the operating point."""
+    rows = [table(corner, f"{name}_{step}.txt") for step in range(GM_POINTS)]
+    offsets = [np.concatenate([row[role] for row in rows]) - op[f"{role}_{side}"] for role in roles]
+    drawn = -np.concatenate([row["current"] for row in rows])
+    return polyfit.fit(np.column_stack(offsets), drawn, FIT_DEGREE)
+
+
 def read_fits(corner, tag, op):
     fits = {}
     for side in GM_SIDES:
-        rows = [table(corner, f"main_{side}_{tag}_{step}.txt") for step in range(GM_POINTS)]
-        gate = np.concatenate([row["gate"] for row in rows]) - op[f"gate_{side}"]
-        source = np.concatenate([row["source"] for row in rows]) - op[f"source_{side}"]
-        drain = np.concatenate([row["drain"] for row in rows]) - op[f"drain_{side}"]
-        # current drawn out of the drain node by the devices on it
-        drawn = -np.concatenate([row["current"] for row in rows])
-        fits[f"main_{side}"] = polyfit.fit(np.column_stack([gate, source, drain]), drawn, FIT_DEGREE)
-
-        rows = table(corner, f"aux_{side}_{tag}.txt")
-        aux = rows["aux"] - op[f"aux_{side}"]
-        drain = rows["drain"] - op[f"drain_{side}"]
-        fits[f"aux_{side}"] = polyfit.fit(np.column_stack([aux, drain]), -rows["current"], FIT_DEGREE)
+        fits[f"main_{side}"] = _stepped_fit(corner, f"main_{side}_{tag}", side, ("gate", "source", "drain"), op)
+        fits[f"aux_{side}"] = _stepped_fit(corner, f"aux_{side}_{tag}", side, ("aux", "tail", "drain"), op)
 
     for name, (rf_node, _, _) in SWITCHES.items():
         rows = table(corner, f"switch_{name}_{tag}.txt")
@@ -218,6 +225,9 @@ INJECTIONS = {   # name: element lines, current of 1 A into or between nets
     "ifn": ["IJifn 0 {ifn} dc 0 ac 0"],
     "cmmain": ["IJcmmainp {dp} {rfp} dc 0 ac 0", "IJcmmainn {dn} {rfn} dc 0 ac 0"],
     "cmdrain": ["IJcmdrainp 0 {dp} dc 0 ac 0", "IJcmdrainn 0 {dn} dc 0 ac 0"],
+    "auxp": ["IJauxp {dp} {asrc} dc 0 ac 0"],
+    "auxn": ["IJauxn {dn} {asrc} dc 0 ac 0"],
+    "cmaux": ["IJcmauxp {dp} {asrc} dc 0 ac 0", "IJcmauxn {dn} {asrc} dc 0 ac 0"],
 }
 
 

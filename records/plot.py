@@ -152,14 +152,14 @@ def write_table(path, first_line, rows):
         writer.writerows(rows)
 
 
-def read_model(out):
-    """cg and IIP3 of each mode at each corner, as the model bench printed them."""
+def read_model(out, bench):
+    """cg and IIP3 of each mode at each corner, as the model or phasors bench printed them."""
     figures = {}
     for corner in CORNERS:
-        log = os.path.join(out, "spec", "model", corner, "command.log")
+        log = os.path.join(out, "spec", bench, corner, "command.log")
         if not os.path.exists(log):
             raise RecordError(f"no model figures for {corner}: {log} is missing; "
-                              f"run signoff sim signoff/mixer.toml model --corner {','.join(CORNERS)} --out {out}")
+                              f"run signoff sim signoff/mixer.toml {bench} --corner {','.join(CORNERS)} --out {out}")
         found = printed(log)
         if missing := [name for name in MODEL_FIGURES if name not in found]:
             raise RecordError(f"{log} prints no {', '.join(missing)}")
@@ -230,7 +230,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Tables and plots of the two-tone and band records")
     parser.add_argument("--two-tone", default="build/records/two_tone", help="signoff sim --out folder of make two-tone")
     parser.add_argument("--band", default="build/records/band", help="signoff sim --out folder of make band")
-    parser.add_argument("--model", default="build/model", help="signoff sim --out folder of the model bench")
+    parser.add_argument("--model", default="build/records/phasors", help="signoff sim --out folder of the model's figures")
+    parser.add_argument("--model-bench", default="phasors", help="the bench that printed them, model or phasors")
     parser.add_argument("--records", default="records", help="folder for the CSV tables")
     parser.add_argument("--doc", default="doc", help="folder for the PNG plots")
     arguments = parser.parse_args(argv)
@@ -264,7 +265,7 @@ def main(argv=None):
 
     # The tables stand without the model, but the plot is never drawn without its lines.
     try:
-        model = read_model(arguments.model)
+        model = read_model(arguments.model, arguments.model_bench)
     except RecordError as error:
         sys.exit(f"records/plot.py: {os.path.join(arguments.doc, 'two_tone.png')} not written: {error}")
     netlist = " / ".join(sorted({run["netlist"] for run in sweep_runs.values()}))

@@ -11,6 +11,7 @@ from model.sims import F_LO, F_RF, F_SPACING, HARMONICS
 # SYNTHETIC MIXER
 # Per volt open-circuit at the port the balun holds RFP at +1/4 and RFN at -1/4, and each
 # main device's gate is tied to the other side's source, so vgs is -1/2 on P and +1/2 on N.
+# Each aux gate follows its own drain exactly and the aux pair's common source is held still.
 # Each drain is its quad RF node (DP is SP) with R_DRAIN to ground at every frequency. XP and
 # XN see R_LOAD at IF and a short at every LO sideband. The IF pair's device on XP drains into
 # IFN (and XN into IFP), each IF net has R_OUT to ground and is the bench output itself.
@@ -25,10 +26,10 @@ IF_BAND = 100e6   # XP and XN are shorted above this
 SAMPLES = 256     # LO period
 HALF = SAMPLES // 2
 
-NETS = ("sp", "sn", "xp", "xn", "dp", "dn", "rfp", "rfn", "g1", "g2", "ga1", "ga2",
+NETS = ("sp", "sn", "xp", "xn", "dp", "dn", "rfp", "rfn", "g1", "g2", "ga1", "ga2", "asrc",
         "gatep", "gaten", "ifp", "ifn", "outp", "outn")
-INJECTIONS = ("rf", "sp", "sn", "xp", "xn", "mainp", "mainn", "drainp", "drainn", "ifp", "ifn")
-HELD = ("cmmain", "cmdrain")
+INJECTIONS = ("rf", "sp", "sn", "xp", "xn", "mainp", "mainn", "drainp", "drainn", "auxp", "auxn", "ifp", "ifn")
+HELD = ("cmmain", "cmdrain", "cmaux")
 
 
 def nets(injection, frequency, tuned):
@@ -38,7 +39,7 @@ def nets(injection, frequency, tuned):
     load = R_LOAD if frequency < IF_BAND else 0.0
 
     def drain_side(side, value):
-        names = ("sp", "dp") if side == "p" else ("sn", "dn")
+        names = ("sp", "dp", "ga1") if side == "p" else ("sn", "dn", "ga2")
         values.update(dict.fromkeys(names, complex(value)))
 
     if injection == "rf":
@@ -49,7 +50,7 @@ def nets(injection, frequency, tuned):
         drain_side("p", drain)
     elif injection in ("sn", "drainn"):
         drain_side("n", drain)
-    elif injection in ("mainp", "mainn"):
+    elif injection in ("mainp", "mainn", "auxp", "auxn"):
         drain_side(injection[-1], -drain)
     elif injection == "xp":
         values.update(xp=load, gatep=load, ifn=-R_OUT * GM_IF * load, outn=-R_OUT * GM_IF * load)
@@ -238,6 +239,34 @@ def test_iip3_of_the_synthetic_mixer(average):
 ], ids=["if_cubic_sign", "gm_cubic_double"])
 def test_iip3_variants_miss_the_hand_value(fits):
     assert_apart(run_chain(fits)["iip3_dbm"], hand_iip3()[0])
+
+
+# AUX PAIR
+# An aux whose current out of the drain is a (v_ga - v_asrc)^3, with the gate on the drain,
+# acts as a drain cubic of a. Set against the main device's drain cubic it cancels it.
+
+def with_aux(aux_cubic):
+    fits = three_sources()
+    for side in ("p", "n"):
+        fits[f"aux_{side}"] = {(3, 0, 0): aux_cubic, (2, 1, 0): -3 * aux_cubic,
+                               (1, 2, 0): 3 * aux_cubic, (0, 3, 0): -aux_cubic}
+    return fits
+
+
+def test_aux_cancels_the_drain_cubic():
+    whole, gm_stage = hand_iip3(drain_cubic=0.0)
+    figures = run_chain(with_aux(-DRAIN_CUBIC))
+    assert_near(figures["iip3_dbm"], whole)
+    assert_near(figures["iip3_lower_drain_dbm"], gm_stage)
+
+
+@pytest.mark.parametrize("aux_cubic", [DRAIN_CUBIC, -2 * DRAIN_CUBIC], ids=["aux_sign", "aux_double"])
+def test_aux_variants_miss_the_cancelled_value(aux_cubic):
+    assert_apart(run_chain(with_aux(aux_cubic))["iip3_dbm"], hand_iip3(drain_cubic=0.0)[0])
+
+
+def test_aux_of_the_wrong_sign_doubles_the_drain_cubic():
+    assert_near(run_chain(with_aux(DRAIN_CUBIC))["iip3_dbm"], hand_iip3(drain_cubic=2 * DRAIN_CUBIC)[0])
 
 
 # IIP2
