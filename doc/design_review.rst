@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. The review of the first landed circuit added R11 to R16, the review of the revised plan R17 to R21, the review of the third landing R22 to R30 and R36, and the review of the fourth-design plan R35; R31 to R34 of that review come with the fourth linearisation design. D1 was found while redesigning, and D2 while repairing the benches. "Exists" says whether the covering run is in the project now. Figures in the last column name their run and say whether they come from the schematic or from the extracted gm and quad.
+The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. The review of the first landed circuit added R11 to R16, the review of the revised plan R17 to R21, the review of the third landing R22 to R30 and R36, and the review of the fourth-design plan R31 to R35. D1 was found while redesigning, and D2 while repairing the benches. "Exists" says whether the covering run is in the project now. Figures in the last column name their run and say whether they come from the schematic or from the extracted gm and quad.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who read only the specific
      - high
      - An NMOS aux adds its g2 to the main pair's, and a weak-inversion aux cannot follow the main pair's g3 as it changes sign over corners.
      - PMOS aux pair sourcing current into DP/DN; aux bias chosen from DC fits at three corners.
-     - The DC-fit residual table in the design notes (``make dc-fit``); ``iip3_hl`` at three corners.
-     - the table, yes; it shows no null for the landed aux at any corner, and the redesign found none either (R19); ``iip3_hl`` is met by the model at +5.69, +3.13 and +7.35 dBm
+     - The DC-fit residual table in the design notes (``make dc-fit``, since removed); ``iip3_hl`` at three corners; ``make aux-sweep``.
+     - superseded: the PMOS aux never nulled at any corner (R19), and the fourth design uses an NMOS differential pair whose tail keeps its even order off the drains, biased at the model's null from the aux sweep at three corners; ``iip3_hl`` is met by the model at +14.56, +7.19 and +15.16 dBm (``phasors``, extracted)
    * - R6
      - high
      - At the drain node the aux's g2 acting on the second-order drain swing is as large as its g3, so a model with only 8g3 - c1^3 g3c shows a null the transistors lack.
@@ -171,9 +171,9 @@ The plan was reviewed before design work by reviewers who read only the specific
    * - R22
      - high
      - LIN_EN gains almost nothing (-0.08 dB model, 0.11 dB transient at tt on the third landing), because the back end's shares hold the mixer near +9 dBm even with the Gm stage's IM3 removed.
-     - The fourth linearisation design, measured first as phasors (R31 to R35). Not built yet.
-     - The model's breakdown in both modes; a fourth record in ``doc/attempts``.
-     - no: ``iip3_gain`` and ``iip3_tran_gain`` stand in the pending list with the three records of ``doc/attempts``; 0.06 dB at tt on the transistors at -20 dBm a tone and -0.07 dB in the model (CI)
+     - The fourth linearisation design, measured first as phasors (R31 to R35): an NMOS differential pair on the drains, its gates from their own drains through a capacitive divider, its tail from the master current and off in HG.
+     - The model's breakdown in both modes; the phasor table; a fourth record in ``doc/attempts``.
+     - yes, with a caveat: 7.71 dB in the model at tt (``phasors``) and 4.69 dB on the transistors at -20 dBm a tone (``make two-tone``), both extracted; on the transistors it reads 3.43 dB at -25 dBm, because the aux is not small-signal at these levels (pending ``two_tone_level``), and the model's HL IIP3 stands 3.64 dB above the transistors' at tt (pending ``iip3_error``)
    * - R23
      - high
      - ``startup_lo`` sliced the gate with a clipped ramp about its bias, so a gate sitting still read exactly 50 %.
@@ -222,12 +222,36 @@ The plan was reviewed before design work by reviewers who read only the specific
      - Each two-tone mode is its own ngspice run inside the model bench, which no longer runs its own third copy, and HG runs at tt alone, where its improvement row is judged; 4 ps steps, windows after 400 ns, one .ac sweep for each run of LO sidebands, the mismatch figures taken from the iip2 samples' own runs; the main-bias fault judged by ``s11``, the shortest bench that shows it.
      - ``.ci/run`` on a clean clone, its time in the README.
      - yes: 27.6 and 30.4 minutes of wall time and 165 and 177 CPU-minutes in two clean-clone runs of the same code on the 8-core development machine, every row judged at every corner it names, each bench's limit at least 2.3 times its wall time (README); the CPU time is 10 to 18 % above the 150 minutes aimed for, 83 to 89 minutes a core on 2 cores (estimate)
+   * - R31
+     - high
+     - With the Gm stage's share 6 dB below the back end's and 15 degrees of aux phase error, the best improvement over all angles is 3.1 dB; the model and the transistors must pass with one aux setting although their HL IIP3 differed by 0.7 dB.
+     - The ``phasors`` bench prints the stage's, the aux's and the back end's IM3 as phasors for both products at the output and the drains, and the improvement a perfect aux would give. The aux setting is swept on the transistors beside the model's null (``aux_sweep``).
+     - ``make phasors`` and ``make aux-sweep`` at three corners; ``model`` at tt.
+     - partly: on the landed circuit a perfect aux gave 4.92 dB at tt, with the stage (156 degrees) and the back end (159 degrees) aligned, so an aux opposite both can cancel both; the design kept gives 7.71 dB in the model at tt (``phasors``, extracted). The model's null lies at 0.85 of the bias's tail current and the transistors' at 1.18 (-20 dBm) and 0.69 (-25 dBm), not within 10 %
+   * - R32
+     - high
+     - A wider main pair and a weak-inversion aux of hundreds of um add 200 to 300 fF at the drains, and an RC lead of poly and MIM moves with process while the drain's lag does not.
+     - The angles are measured first. The aux kept is 16 um a side with a 100 fF and 20 fF divider, about 30 fF on each drain, and the extracted lag is 16.6 degrees at tt in HL. No phase network was added: its two products lie within 1 degree of each other and 5 to 15 degrees from opposite the stage in the model.
+     - The phasor table and ``aux_sweep`` at three corners.
+     - partly: on the transistors the aux still lacks about 15 to 18 degrees of IM3 lag at tt and leaves 0.7 per V^2 in quadrature (attempt 4); the lag network that would give it was not built
+   * - R33
+     - high
+     - Beyond about 100 um a device the main pair's input capacitance leaves S11 at ss_cold over its limit, and at that width the stage's IM3 lay 55 degrees off.
+     - S11 at ss_cold is checked on every width tried, and the landed 48 um pair was kept.
+     - ``s11`` at ss_cold on every width tried.
+     - yes: -9.58 dB landed (extracted, CI), -10.86 dB at 96 um (schematic gm), -9.57 dB with the new aux (extracted); at 96 um the perfect aux gives 3.67 dB at tt against 4.92 dB at 48 um (``phasors``)
+   * - R34
+     - high
+     - The switches' two shares already add to +12.4 dBm at tt, gain at fixed current lowers the IF amplifier's IIP3, and the offset row needs about three times the pair area at a DC gain of 14.
+     - The IF amplifier takes its gain from current and width, its degeneration bridges two tails, and its offset is cut by segmented degeneration and lower loads. The quad and c1 were not changed, because the aux cancels the back end's in-phase share too.
+     - ``ifamp_op`` at three corners; the offset over the 20 ``iip2`` samples.
+     - yes: gain 7.44, 7.28 and 7.53 dB and input two-tone IIP3 4.39, 4.44 and 3.33 V at tt, ss_cold and ff_hot against 2.62, 2.23 and 2.33 V before (``ifamp_op``, schematic); worst-of-20 offset 33.0 mV against 70.5 mV before (``iip2``, extracted)
    * - R35
      - medium
      - ``two_tone`` ran both modes in one deck, 24 CPU-minutes a corner and 38 once its window opened after the bias settled.
-     - One ngspice run a mode and corner of 4 to 6 CPU-minutes (on the earlier and the present development machine), HG at tt alone; the quad gate bias is within 1 mV from about 350 ns at ss_cold (R25). No trim is searched yet.
-     - ``.ci/run`` time in the README.
-     - yes, for the two-tone; the trim target belongs to the fourth linearisation design and does not exist
+     - One ngspice run a mode and corner of 4 to 6 CPU-minutes (on the earlier and the present development machine), HG at tt alone; the quad gate bias is within 1 mV from about 350 ns at ss_cold (R25). No trim is needed: the model's null lies at 0.73 to 0.85 of the bias's tail current at the three corners, so the master current's law follows it within about 8 % either side.
+     - ``.ci/run`` time in the README; ``make aux-sweep``.
+     - yes, for the two-tone; there is no trim table because the sweep found no process spread beyond the law in the model, while the transistors' null moves more with the tone level than with the corner
    * - R36
      - low
      - ``make conv-gain`` on a fresh clone stopped with "there is no file build/layout/gm.gds".

@@ -1,6 +1,6 @@
 # ophpdmixer
 
-ophpdmixer is a wideband double-balanced down-conversion mixer for SKY130. It takes 0.8 to 2.5 GHz RF to a 20 MHz IF, from a 1.71 to 1.89 V supply over -40 to 85 C. Its input stage is a capacitive cross-coupled common-gate transconductor with a PMOS post-distortion pair at its drains, which LIN_EN turns on (high-linearity mode, HL) or off (high-gain mode, HG). The specification asks for an IIP3 of at least -2 dBm at every corner in HL, and for at least 4 dB of IIP3 improvement from LIN_EN.
+ophpdmixer is a wideband double-balanced down-conversion mixer for SKY130. It takes 0.8 to 2.5 GHz RF to a 20 MHz IF, from a 1.71 to 1.89 V supply over -40 to 85 C. Its input stage is a capacitive cross-coupled common-gate transconductor with an NMOS post-distortion differential pair at its drains, whose tail LIN_EN turns on (high-linearity mode, HL) or off (high-gain mode, HG). The specification asks for an IIP3 of at least -2 dBm at every corner in HL, and for at least 4 dB of IIP3 improvement from LIN_EN.
 
 Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas on every device. The core, `gm` and `quad`, is drawn in Magic by one script each and simulated extracted; the other blocks carry estimated wire loads.
 
@@ -11,12 +11,13 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
                                         |
   RFP/RFN -> gm: common-gate NMOS pair, MIM cross-coupled gates biased
              from replicas on the opposite inputs, res_high_po loads,
-             PMOS aux pair at DP/DN (LIN_EN)
+             NMOS aux differential pair on DP/DN, gates from their own
+             drains through a capacitive divider, tail off in HG
           -> quad: four NMOS switches, AC-coupled, channel near 0.15 V
           -> XP/XN (hold capacitance) -> ifamp: NMOS pair, tail,
              degeneration, res_high_po loads and bleed -> IFP/IFN
   LOP/LON -> lobuf: self-biased inverter chains -> quad gates
-  bias:  beta multiplier with start-up; IGM1/IGM2, VGA, VGQA/VGQB, VQCH, IBIF
+  bias:  beta multiplier with start-up; IGM1/IGM2, VGA, VAT, VGQA/VGQB, VQCH, IBIF
          LO_HOLD holds the quad in one state for .ac and .noise and stops
          the LO buffer's drive
 ```
@@ -24,11 +25,11 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 | Cell | File | Contents |
 |---|---|---|
 | mixer | `cells/mixer.spice` | top level and the wire loads between blocks |
-| gm | `cells/gm.spice`, `layout/gm.tcl` | main pair and its gate replicas, cross-coupling, drain loads, aux pair |
+| gm | `cells/gm.spice`, `layout/gm.tcl` | main pair and its gate replicas, cross-coupling, drain loads, aux pair and its tail |
 | quad | `cells/quad.spice`, `layout/quad.tcl` | switches, RF and LO coupling, gate and channel bias |
-| ifamp | `cells/ifamp.spice` | hold capacitance, input coupling, pair, replica, loads |
+| ifamp | `cells/ifamp.spice` | hold capacitance, input coupling, pair with a tail on each side and bridged degeneration, replica, loads |
 | lobuf | `cells/lobuf.spice` | two inverter chains, their antiphase hold and the hold input |
-| bias | `cells/bias.spice` | beta multiplier, replicas, LIN_EN and LO_HOLD switching |
+| bias | `cells/bias.spice` | beta multiplier, replicas, aux gate level and tail mirror, LIN_EN and LO_HOLD switching |
 | startup | `cells/startup.spice` | start-up injector of the beta multiplier |
 | lt | `cells/lt.spice` | lumped centre-tapped input inductor |
 
@@ -49,24 +50,24 @@ The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
-| Conversion gain, HL | at least 10 dB | 12.96 | 12.76 | 12.94 | extracted, `conv_gain` |
-| S11, 0.8 to 2.5 GHz, quad held | at most -8 dB | -10.35 | -9.58 | -11.18 | extracted, `s11` |
-| IIP3, HL | at least -2 dBm | +5.72 | +3.34 | +7.34 | model, `model` |
-| IIP3 improvement from LIN_EN | at least 4 dB | **-0.07** | | | model, `model`, unmet |
-| IIP2, HL, worst of 20 samples | at least +35 dBm | +40.6 | | | model, `iip2` |
-| Supply power, HL / HG | at most 20 mW | 14.02 / 13.96 | | | extracted, `power` |
-| Model gain against `conv_gain`'s run | at most 1.0 dB | 0.08 | 0.08 | 0.07 | model against extracted, `model` |
-| Model IIP3 against the two-tone | at most 1.5 dB | 0.11 | 0.33 | 0.08 | model against extracted, `model` |
-| IIP3, HL, two-tone at -20 dBm a tone | at least -2 dBm | +5.61 | +3.01 | +7.42 | extracted, `model` |
-| IIP3 improvement, two-tone | at least 4 dB | **0.06** | | | extracted, `model`, unmet |
-| IF amplifier gain at 20 MHz | at least 7 dB | **5.64** | **4.98** | **6.15** | schematic ifamp, `ifamp_op`, unmet |
-| IF output offset, worst of 20 samples | at most 56 mV | **70.5** | | | extracted, `iip2`, unmet |
-| DSB noise figure estimate (stretch) | at most 10 dB | **19.1** | | | model, `model`, unmet |
-| IIP2, worst of 20 samples (stretch) | at least +45 dBm | **+40.6** | | | model, `iip2`, unmet |
+| Conversion gain, HL | at least 10 dB | 14.77 | 14.92 | 14.47 | extracted, `conv_gain` |
+| S11, 0.8 to 2.5 GHz, quad held | at most -8 dB | -10.34 | -9.57 | -11.16 | extracted, `s11` |
+| IIP3, HL | at least -2 dBm | +14.56 | +7.19 | +15.16 | model, `model` |
+| IIP3 improvement from LIN_EN | at least 4 dB | 7.71 | | | model, `model` |
+| IIP2, HL, worst of 20 samples | at least +35 dBm | +50.3 | | | model, `iip2` |
+| Supply power, HL / HG | at most 20 mW | 15.55 / 15.47 | | | extracted, `power` |
+| Model gain against `conv_gain`'s run | at most 1.0 dB | 0.08 | 0.10 | 0.08 | model against extracted, `model` |
+| Model IIP3 against the two-tone | at most 1.5 dB | **3.64** | 1.16 | 0.07 | model against extracted, `model`, unmet |
+| IIP3, HL, two-tone at -20 dBm a tone | at least -2 dBm | +10.92 | +6.03 | +15.23 | extracted, `model` |
+| IIP3 improvement, two-tone | at least 4 dB | 4.69 | | | extracted, `model` |
+| IF amplifier gain at 20 MHz | at least 7 dB | 7.44 | 7.28 | 7.53 | schematic ifamp, `ifamp_op` |
+| IF output offset, worst of 20 samples | at most 56 mV | 33.0 | | | extracted, `iip2` |
+| DSB noise figure estimate (stretch) | at most 10 dB | **19.6** | | | model, `model`, unmet |
+| IIP2, worst of 20 samples (stretch) | at least +45 dBm | +50.3 | | | model, `iip2` |
 
 The other rows (start-up with its swing and master-current floor, stability, switch overdrive, main current, IF amplifier headroom, the quad gates in hold with the LO running, LO duty over mismatch, and the rows of `gm.toml` and `quad.toml`) are met at every corner and listed in the datasheet.
 
-HL IIP3 clears -2 dBm by 5 dB or more at every corner in the model and on the transistors, but LIN_EN does not improve it: the aux pair cannot cancel the Gm stage's distortion on this circuit, for the reasons in `doc/design_notes.md` and the three records in `doc/attempts`. The model agrees with the transistors' small-signal gain within 0.08 dB and with their HL IIP3 within 0.33 dB at every corner. The transistor two-tone reads IIP3 at -20 dBm a tone, the only level of the swept record at which the products grow 3:1 within 0.3 over 10 dB at every corner. Each unmet row stands in `signoff/pending` with its figure, so `signoff run` on `mixer.toml` ends SIGNOFF OPEN. Of those rows only `iip3_tran_gain`, and `iip3_gain`, which judges the same circuit through the model, carry three recorded attempts (`doc/attempts`). `ifamp_gain` and `if_offset_mismatch` have no recorded redesign attempt yet, and `main_current` at one crossing has one (`doc/attempts/main_current_1.md`); they stand as open work. `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing. The project's review table is `doc/design_review.rst`.
+LIN_EN now biases an NMOS differential pair on the Gm stage's drains, each gate driven from its own drain, whose IM3 is set against the Gm stage's and the back end's. The model gives 7.71 dB of improvement at tt, and the transistor two-tone 4.69 dB at -20 dBm a tone, so both improvement rows are met. The transistor figure depends on the level: the aux is not small-signal at -20 dBm, its null moves with the tone level, and at -25 dBm the improvement reads 3.43 dB. Near the aux's null the model keeps less residual IM3 than the transistors, so at tt the model's HL IIP3 reads 3.64 dB above the two-tone and misses the 1.5 dB agreement row. Both stand in `signoff/pending` (`iip3_error` and `two_tone_level`), with the model's null, which is not within 10 % of the transistors' (`aux_null`), and `main_current` at one crossing (`crossings`); `doc/attempts/iip3_tran_gain_4.md` records the fourth design. The IF amplifier meets its own gain and offset rows. `signoff run` on `mixer.toml` therefore ends SIGNOFF OPEN, and `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing; the IIP2 stretch row is now met and the noise figure's is not. The project's review table is `doc/design_review.rst`.
 
 ## Running it
 
@@ -85,17 +86,19 @@ Records and design runs that CI does not make:
 |---|---|
 | `make model` | the model bench at the three corners, into `build/model` |
 | `make two-tone` | the two-tone bench in both modes swept from -45 to -10 dBm a tone at the three corners, into `build/records/two_tone` |
-| `make band` | the two-tone bench in both modes at RF of 0.8 to 2.4 GHz with the LO 20 MHz above, -20 dBm a tone, tt, into `build/records/band` |
+| `make band` | the two-tone bench in both modes at RF of 0.8 to 2.4 GHz with the LO 20 MHz above, -20 dBm a tone, three corners, into `build/records/band` |
 | `make s11-record` | the S11 curves at the three corners, into `build/records/s11` |
-| `make records` | after the four above, `records/two_tone.csv`, `records/band.csv`, `doc/two_tone.png`, `doc/band.png` and `doc/s11.png` |
-| `make dc-fit` | the DC-fit residual table of the landed circuit |
+| `make records` | after `make phasors`, `make two-tone`, `make band` and `make s11-record`, `records/two_tone.csv`, `records/band.csv`, `doc/two_tone.png`, `doc/band.png` and `doc/s11.png` |
 | `make layout-png` | `doc/gm_layout.png` and `doc/quad_layout.png` |
-| `signoff sim signoff/mixer.toml aux_sweep --corner tt,ss_cold,ff_hot` | HL IIP3 with the aux bias forced about where `bias` puts it |
+| `make phasors` | the Gm stage's, the aux's and the back end's IM3 as phasors from the model at the three corners, into `build/records/phasors` |
+| `make aux-sweep` | the transistor two-tone in HL with the aux tail at 0.5 to 1.5 times its bias, at -25 and -20 dBm a tone, beside the model's null, at the three corners |
+| `make iip3-samples` | the model's LIN_EN improvement over the 20 mismatch samples at tt, worst and spread |
+| `make crossings-two-tone` | the two-tone in both modes at the four crossings |
 | `signoff sim signoff/mixer.toml quad_two_tone --corner tt` | the quad and IF amplifier driven from a stand-in for the Gm stage |
 | `signoff sim signoff/mixer.toml lobuf --corner tt` | the LO buffer alone |
 | `signoff sim signoff/design/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high` | a bench at the crossings of the supply, temperature and passive ranges |
 
-Every simulation target draws the layout first, so each works on a fresh clone. `make model` exits with an error even when every run finishes, because `signoff sim` judges the unmet `iip3_gain` and `iip3_tran_gain` rows, and reports `iip3_tran_gain` as not measured at ss_cold and ff_hot, where the bench runs no HG two-tone (`make two-tone` records both modes there).
+Every simulation target draws the layout first, so each works on a fresh clone. `make model` exits with an error even when every run finishes, because `signoff sim` judges the unmet `iip3_error` row at tt and reports `iip3_tran_gain` as not measured at ss_cold and ff_hot, where the bench runs no HG two-tone (`make two-tone` records both modes there).
 
 ## CI time
 

@@ -2,6 +2,151 @@
 
 These notes keep what we measured while designing, each design failure with its cause and fix, and the runs that made every figure. Each figure says whether it comes from the schematic, from the extracted layout of gm and quad, or from the model. The sections on the landed circuit describe the first schematic and are kept as they were measured.
 
+## Fourth linearisation design
+
+### Phasors of the landed circuit
+
+We first measured where the IM3 of each stage points. The `phasors` bench runs the model's own fits and responses at one corner in both modes and prints each share of the output's and the drains' IM3 as a phasor: the Gm stage with the aux's terms removed, the aux's own terms, the back end (quad cubic, the switches' g2 on the stage's second order, and the IF amplifier), and the totals. Each phasor is divided by its tone and by the available amplitude squared, so its magnitude gives an IIP3 and its angle is that of c3 over c1, with 180 degrees compressive. The output lies at IF below the LO and is conjugated back to the RF sense. The two-tone deck now prints the same phasors from the transistors.
+
+Run: `make phasors` (`signoff sim signoff/mixer.toml phasors --corner tt,ss_cold,ff_hot`) on the landed circuit, gm and quad extracted, HG. IIP3 in dBm and angle in degrees of the lower product (the upper one is within 0.3 dB and 6 degrees).
+
+| Share, HG | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gm stage at the output | +7.71 / 156 | +5.12 / 143 | +10.34 / 165 |
+| Back end at the output | +10.25 / 159 | +9.30 / 151 | +9.60 / 173 |
+| Whole mixer | +5.79 / 157 | +3.72 / 145 | +6.95 / 170 |
+| Back end seen at the drains | +14.10 / -16 | +13.43 / -13 | +15.43 / -6 |
+| Drains | +8.82 / 153 | +5.74 / 139 | +11.91 / 161 |
+| Landed aux (HL), lower / upper product | +18.92 / 152, +17.94 / -156 | +13.34 / 149, +12.80 / -164 | +27.32 / -10, +24.94 / -69 |
+| Perfect aux, improvement over HG (dB) | 4.92 | 5.87 | 3.33 |
+
+- The Gm stage and the back end point the same way, within 3 to 8 degrees at tt and ss_cold. The back end is not a floor that an aux must stay under. An aux whose IM3 lies opposite both can cancel both.
+- A perfect aux (one that removes the Gm stage's share and nothing else) gives 4.92 dB at tt, the 4 dB asked for with 0.9 dB to spare.
+- The landed aux points along the stage, so it adds compression, and its two products lie 52 degrees apart. Scaled along its own angle it gives at most 0.74 dB at tt.
+
+The same run with the main pair at 96 um a device (replicas at two fingers, so the current density halves at the same 1.2 mA, gm schematic) gives a perfect-aux improvement of 3.67, 4.34 and 2.64 dB. The wider pair raises c1 from 2.58 to 3.38, so the back end sees more swing and its share falls to +9.06 dBm at tt. S11 at ss_cold was -10.86 dB on that schematic (`s11`), against -9.58 dB for the landed circuit extracted. We kept the landed width.
+
+### Why the earlier aux added compression
+
+An aux whose source sits on a supply sees the drains' common mode at the tone spacing and at 2f, and its g2 mixes that common mode with the differential tones. That product does not change sign with the aux's gate drive, so it adds compression whether the gate follows its own drain or the opposite one. Design runs with a copy of the two-tone deck (gm schematic, the aux bias forced, -20 dBm a tone, tt) showed it:
+
+- A 16 um PMOS aux with its gate from the opposite drain through a 100 fF and 208 fF divider: HL IIP3 fell from +5.17 dBm at VGA 1.1 V to +4.21 dBm at 0.8 V, with the output phasor's real part going from -2.86 to -3.62.
+- An NMOS differential pair with the same divider on its own drains and an ideal tail: +5.14 dBm at 1 uA, +5.57 at 100 uA, +5.43 at 400 uA. The 4 um devices left moderate inversion well before the aux was strong enough.
+- The same pair with the shunt cap at 20 fF (divider near 0.8): +11.51 dBm at 50 uA for 16 um devices, the output phasor's real part from -2.99 to +0.18, and +9.8 to +11.2 dBm from 30 to 60 uA. 32 um devices gave the same within 0.35 dB.
+
+A differential pair's current is an odd function of its input, its tail keeps the common mode off the drains, and the tanh of a pair in weak to moderate inversion is compressive in its own current, which is expansive at the drains it loads. That is the sign the stage needs.
+
+### The aux that was kept
+
+Each side has an NMOS aux device (16 um, L 0.15 um) from its drain to a common source ASRC, with its gate driven from its own drain through 100 fF and shunted by 20 fF to VSS, so the gate sees about 0.7 of the drain swing once the gate wiring of the drawn cell is counted. A tail of six NMOS units sinks ASRC, mirrored in `bias` from a diode of 5 um fed by two PMOS units, which gives 39.5 uA at tt, 25.1 uA at ss_cold and 60.7 uA at ff_hot. LIN_EN low opens the feed and pulls VAT to VSS, so HG has no aux current. VGA holds the aux gates one aux-finger Vgs above a tail-like diode, which leaves the tail about 0.5 V.
+
+The tail was first set at 49 uA (six units to a 4 um diode), where the two-tone at -20 dBm peaked on the schematic. The model put its null at 0.77 of that current at tt, 0.90 at ss_cold and 0.73 at ff_hot (first `aux_sweep` run, gm schematic), and the swept levels below showed the transistors over-cancelled at small signal, so the diode went to 5 um (1:4.8), near the model's null at every corner.
+
+Run: `make phasors` on the design kept, gm and quad extracted. IIP3 in dBm and angle in degrees, lower product, HL unless marked.
+
+| Share | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gm stage at the output | +7.71 / 156 | +5.12 / 143 | +10.33 / 165 |
+| Aux at the output | +7.69 / -29 | +6.84 / -27 | +8.41 / -30 |
+| Back end at the output | +13.55 / 107 | +7.47 / 22 | +12.52 / 156 |
+| Whole mixer, HG | +6.85 / 147 | +5.78 / 106 | +8.05 / 163 |
+| Whole mixer, HL | +14.56 / 122 | +7.19 / 56 | +15.29 / -122 |
+| Drains, HG / HL | +9.05 / 154, +13.59 / -35 | +5.92 / 139, +11.12 / 98 | +12.19 / 162, +10.74 / -38 |
+| Model's improvement, worse product (dB) | 7.71 | 1.40 | 7.11 |
+| c1, HL | 2.59 at -16.6 degrees | 2.34 at -18.2 | 2.83 at -14.8 |
+
+- The aux's IM3 lies 5 to 15 degrees from the exact opposite of the stage's, and its two products agree within 1 degree, where the landed aux's differed by 52.
+- The new IF amplifier changed the back end's angle. At ss_cold it is expansive (22 degrees) and cancels part of the stage in HG, so HG reads +5.78 dBm and the aux has less to take away (1.40 dB). No row asks for the improvement there.
+- At tt the model gives 7.71 dB, and 10.8 dB if the aux's strength were scaled to 1.18 of its own.
+
+### Aux sweep and the two-tone level
+
+`make aux-sweep` reads the aux tail's current at the corner, runs the two-tone in HL with a current source beside the tail at 0.5 to 1.5 times it, at -25 and -20 dBm a tone, and fits the output phasor against the factor to find its null. Beside it the model scales the aux's fitted terms by the same factors (which assumes its terms scale with the current) and finds its own null. Run on the design kept, gm and quad extracted.
+
+| Corner (tail at the bias) | tt (39.5 uA) | ss_cold (25.1 uA) | ff_hot (60.7 uA) |
+|---|---|---|---|
+| Transistor HL IIP3 at 0.5, 0.75, 1, 1.25, 1.5, -20 dBm | +8.92, +10.18, +10.92, +10.96, +10.46 | +5.26, +5.69, +6.03, +6.27, +6.44 | +12.87, +17.78, +15.23, +12.37, +10.78 |
+| Same at -25 dBm | +11.05, +11.22, +10.17, +9.10, +8.24 | +6.32, +6.40, +6.28, +6.06, +5.80 | +19.45, +14.04, +11.10, +9.60, +8.63 |
+| Model HL IIP3 at the same factors | +7.35, +9.05, +14.56, +9.96, +5.83 | +6.06, +6.82, +7.19, +5.81, +3.74 | +8.73, +10.66, +15.16, +9.67, +6.21 |
+| Null, transistors at -20 / -25 dBm | 1.18 / 0.69 | 1.63 / 0.81 | 0.84 / 0.52 |
+| Null, model | 0.85 | 0.73 | 0.80 |
+
+- The bias keeps HL within 0.1 dB of the best of the five points at tt (-20 dBm) and within 0.5 dB at ss_cold. At ff_hot the peak at 0.75 is narrow and the bias reads 2.6 dB under it.
+- The model's nulls at the three corners lie within 0.73 to 0.85 of the bias, so the master current's law follows the null over process and temperature within about 8 % either side of 0.79, and no trim code is needed for the model's null. The crossings were not swept.
+- The transistors' null moves by 70 % between -25 and -20 dBm. At tt the output phasor at the bias reads -0.07+0.81j per V^2 at -20 dBm and +0.72+0.64j at -25 dBm: its in-phase part changes sign over 5 dB while its quadrature part stays. Both show that the aux is not small-signal at these levels.
+- The model's null is not within 10 % of the transistors' at either level. Near a null the two IIP3 figures part by as much as the residual allows: the transistors keep about 0.7 per V^2 in quadrature, which the model does not have, so at tt the model reads +14.56 dBm and the transistors +10.92 dBm.
+
+The aux's own drive sets how far it stays small-signal. At -20 dBm a tone the drain swings about 58 mV a tone at tt, so the aux gate swings about 40 mV against an n kT/q of about 34 mV, and the fifth-order term of a tanh is then as large as its third or larger. A smaller divider keeps the aux small-signal, but the aux then needs its current raised by the cube of the divider's ratio to keep its IM3, and its linear conductance loads the drains by the square. The load it puts on the drain for a given cancellation depends only on that normalised swing: at about 0.7 of the drain swing the aux takes about 0.4 mS, under a tenth of the drain's conductance (the model's gain is 0.37 dB lower in HL than in HG at tt), and a swing small enough for the fifth order to stay under a third of the third would take about eight times that, most of the drain's conductance. The quadrature residual is the other limit: the aux's IM3 at tt lacks about 13 degrees of lag against the stage's (about 4 degrees at its gate, since the gate's phase is tripled), which a series resistance in its coupling would give. Neither was built.
+
+### Two-tone level on the fourth design
+
+Run: `make two-tone` on the design kept, gm and quad extracted (`records/two_tone.csv`). Each cell gives the worse IM3 product at the output (dBm in 50 ohm), the IIP3 (dBm) and the IM3's slope over the 10 dB centred on the level.
+
+| Level (dBm a tone) | tt HL | tt HG | ss_cold HL | ss_cold HG | ff_hot HL | ff_hot HG |
+|---|---|---|---|---|---|---|
+| -30 | -94.4, +9.60, 1.30 | -88.0, +6.55, 1.81 | -86.9, +5.93, 2.35 | -87.9, +6.57, 2.43 | -90.8, +7.62, 0.88 | -87.8, +6.35, 1.35 |
+| -25 | -80.6, +10.17, 2.74 | -73.3, +6.74, 3.06 | -72.6, +6.28, 2.98 | -69.5, +4.90, 3.50 | -82.7, +11.10, 1.48 | -76.6, +8.26, 2.69 |
+| -20 | -67.1, +10.92, **3.40** | -57.4, +6.23, 3.15 | -57.1, +6.03, 3.30 | -52.9, +4.06, 3.20 | -76.0, +15.23, 2.80 | -60.9, +7.87, 3.15 |
+| -15 | -46.6, +8.18, 3.89 | -41.8, +5.91, 3.08 | -39.7, +4.75, 3.30 | -37.6, +3.80, 2.97 | -54.7, +12.10, 4.50 | -45.1, +7.43, 3.24 |
+
+- With the aux on, HL's products fall to the low-level component (near -92 dBm) by -30 dBm at tt and ff_hot, so the window between that floor and the aux's fifth order is narrow. At -20 dBm HL at tt grows 3.40:1, outside the 3 +- 0.3 by which the level was chosen; the other five cases read 2.80 to 3.30.
+- LIN_EN gives 4.69 dB at tt at -20 dBm and 3.43 dB at -25 dBm. The -25 dBm reading has HL's products only 11 to 13 dB above the floor, which can move it by about 1 dB either way. This stands in `signoff/pending` as `two_tone_level`.
+- The bench keeps -20 dBm. A lower level would read the floor in HL, and a higher one the aux's fifth order.
+
+### Improvement over mismatch
+
+Run: `make iip3-samples` (`signoff sim signoff/mixer.toml phasors --corner tt --samples 20`, then `records/samples.py`), the model on each of the 20 mismatch samples of the `iip2` row, gm and quad extracted. The quad's switches take the mean waveform of each LO phase, as in the `model` bench; every fit is the sample's own.
+
+| Model, tt, 20 samples | worst | mean | spread | sigma |
+|---|---|---|---|---|
+| Improvement from LIN_EN (dB) | 4.60 | 7.52 | 7.41 | 2.11 |
+| HL IIP3 (dBm) | +10.90 | +14.36 | 8.29 | 2.50 |
+| HG IIP3 (dBm) | +5.97 | +6.84 | 1.64 | 0.46 |
+
+The improvement stays above 4 dB in every sample, but its spread is wide because HL sits near a null whose depth mismatch moves. No row judges it.
+
+### Checks of the aux on broken copies
+
+- Aux gates driven from the opposite drains (a copy of `gm` with XC3 and XC4 swapped, gm schematic, tt): the two-tone at -20 dBm read HL +3.38 dBm, against HG +6 dBm, and the model's improvement read -2.35 dB (`phasors`). Both improvement rows fail on it.
+- Aux tail dead: HG is that circuit, since LIN_EN low holds VAT at VSS, and both rows then read 0 dB by definition.
+
+### Crossings
+
+Run: `make crossings-two-tone` (`signoff sim signoff/design/crossings.toml two_tone --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --at lin=1,0`), gm and quad extracted, -20 dBm a tone.
+
+| Crossing | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| HL IIP3 (dBm) | +7.35 | +14.29 | +10.30 | +9.91 |
+| HG IIP3 (dBm) | +4.63 | +6.71 | +6.21 | +5.51 |
+| Improvement (dB) | 2.72 | 7.59 | 4.08 | 4.40 |
+
+`s11` at the same crossings reads S11 of -9.95 to -10.83 dB and `main_current` of 0.94 to 1.21, the last at ff_rc_high, over its 1.1 limit as before (see Crossings of the repaired circuit).
+
+### IF amplifier for its gain and offset rows
+
+The IF amplifier now meets its 7 dB gain row and the 56 mV offset row. Its pair and tail carry 1.4 times the current (pair 170.6/0.4 um in 32 fingers, 2.9 mA at tt), the degeneration is four 657 ohm segments a side, and the two degeneration resistors bridge the sources with a tail of 56 units on each side, so no DC flows in them. The loads are 5 kohm and the bleed is 48 units at L 0.35 um.
+
+- Gain by current and width at a constant degeneration ratio, as planned, held the input IIP3 at tt but not at ff_hot, where the pair's drain had no Vds left: the 0.33 V that the shared tail's current dropped across the degeneration was taken from it. The split tail gives that back.
+- The old worst-of-20 offset (70.5 mV) came mostly from the single short 230 ohm degeneration resistors, whose head resistance mismatches by about 2 ohm between sides (a regression over the 20 samples), with the pair's threshold and the bleed next. Long segments in parallel remove most of it, and the lower loads cut the DC gain. With split tails the tails' own mismatch goes straight to the output, which brings the worst sample back up to 49.1 mV.
+- Design runs that did not reach the IIP3: a bleed at L 1 um, 46.5 to 52 bleed units, a pair at L 0.5 um (ss_cold gain under 7 dB), a common-mode loop on the bleed gates, bleed source degeneration (it lost Vsd), a pair cascode (no headroom at ff_hot), and 1.2 times the pair current. Each was a copy of `ifamp_op` at the three corners.
+
+Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt,ss_cold,ff_hot` (schematic ifamp, as in CI); the offset from the operating point of each mismatch sample at tt, as `iip2` reads it, for all 20 samples, with the three worst confirmed by `iip2` itself.
+
+| `ifamp_op` | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain at 20 MHz (dB), before / after | 5.64 / 7.44 | 4.98 / 7.28 | 6.15 / 7.53 |
+| Two-tone IIP3 at the input, 19 and 20 MHz (V), before / after | 2.62 / 4.39 | 2.23 / 4.44 | 2.33 / 3.33 |
+| Two-tone IIP3 at the input, 15 and 20 MHz (V), after | 4.13 | 2.92 | 3.30 |
+| Headroom (mV), after | 106.1 | 66.0 | 156.4 |
+| Output common mode (V), after | 1.17 | 1.12 | 1.21 |
+| Pair current (mA), after | 2.88 | 1.74 | 4.57 |
+
+At ss_cold the 1 MHz figure (4.44 V) sits well above the 5 MHz one (2.92 V) and the HD3-based one (2.67 V), so it likely rests on a cancellation. The input's high-pass corner moved from about 1 MHz to 1.5 to 2.1 MHz with the lower gate common mode. The supply power at tt rose by 1.5 mW.
+
+### Quad
+
+The quad was not changed. Its IIP3 share at tt (+13.7 dBm, with +18.3 dBm from the switches' g2 on the stage's second order) was already above the IF amplifier's (+11.5 dBm) in the model's breakdown of the landed circuit, the back end points the same way as the Gm stage, and the aux cancels the back end's in-phase part along with the stage's. More switch overdrive would need a new quad layout and a gate peak that `hold_gate_peak` already bounds at ff_hot. The lower drain gain c1 that R34 weighs was not needed either.
+
 ## Settling after the LO starts
 
 Every transient starts from the operating point with the LO idle, and the LO starts at t = 0. The bias nets that the LO disturbs must settle before a window opens, or the gain drifts inside the window and the drift shows as sidebands of the tones, which land on the IM3 frequencies and grow 1:1 with the tones.
@@ -219,7 +364,7 @@ The drawn core adds 4 to 6 degrees of drain lag. At tt and ss_cold the drain's t
 
 ### Aux sweep
 
-Run: `signoff sim signoff/mixer.toml aux_sweep --corner tt,ss_cold,ff_hot`, schematic of every block, HL, tones 1 MHz apart at -25 dBm. The bench reads the aux gate bias VGA that `bias` sets, then forces VGA through 1 ohm at five points 30 mV apart with the middle one at the bias, and reads the output's and the drains' IIP3 (worse product) at each. A lower VGA gives the PMOS aux more current.
+Run (on the PMOS aux of the second design; the bench now sweeps the fourth design's tail current, see Aux sweep and the two-tone level): `signoff sim signoff/mixer.toml aux_sweep --corner tt,ss_cold,ff_hot`, schematic of every block, HL, tones 1 MHz apart at -25 dBm. The bench reads the aux gate bias VGA that `bias` sets, then forces VGA through 1 ohm at five points 30 mV apart with the middle one at the bias, and reads the output's and the drains' IIP3 (worse product) at each. A lower VGA gives the PMOS aux more current.
 
 | Corner | VGA from `bias` (V) | Output IIP3 at -60, -30, 0, +30, +60 mV (dBm) | Drain IIP3 at the same points (dBm) |
 |---|---|---|---|
@@ -294,7 +439,7 @@ The model's IIP2 over the same 20 seeds (`signoff sim signoff/mixer.toml iip2 --
 
 gm and quad are drawn by `layout/gm.tcl` and `layout/quad.tcl` with the kit's device generators (`make layout`), extracted for capacitance only, and judged by `signoff run` on `signoff/gm.toml` and `signoff/quad.toml`. `signoff/mixer.toml` takes both cells extracted. The pictures are `doc/gm_layout.png` and `doc/quad_layout.png` (`make layout-png`).
 
-- gm is 91.8 by 50.6 um. The main pair is one row of twenty one-finger units: a dummy, XMR1, four ABBA groups of XM1 and XM2, XMR2 and a dummy, so the replicas are the same unit as a main finger. The aux pair is a row of six units (dummy, ABBA, dummy). Every capacitor, load and bias resistor has its mirror image across the cell's axis. Extracted wiring is 396 fF (`signoff run signoff/gm.toml`, figure gm.wiring_fF).
+- gm is 91.8 by 50.6 um. The main pair is one row of twenty one-finger units: a dummy, XMR1, four ABBA groups of XM1 and XM2, XMR2 and a dummy, so the replicas are the same unit as a main finger. The aux pair (fourth design) is a row of ten one-finger units (dummy, A B B A B A A B, dummy) on its own VSS rail, with the tail's six units directly below it so ASRC stays short, and its divider capacitors sit above each load. Every capacitor, load and bias resistor has its mirror image across the cell's axis. Extracted wiring is 379.7 fF with the fourth design's aux (`signoff run signoff/gm.toml`, figure gm.wiring_fF), 396 fF with the landed one.
 - quad is 117.7 by 52.0 um. The switches are two rows of one-finger units, the lower row the upper one turned end for end, so all four switches share the array's centre. The gate tracks run GA1, GB1, GB2, GA2 beside a grounded track, so both LO phases see the same stub length, and the RF and LO coupling caps are mirrored. Extracted wiring is 533 fF (`signoff run signoff/quad.toml`). In the same extraction, phase A couples 1.32 fF to SP and SN, phase B 1.40 fF. GB1 and GB2 each couple 0.68 fF to their drain through a metal4 riser, which GA1 and GA2 do not.
 - A planted fault, `tests/faults/quad_gate_strap.patch`, draws GA1's gate strap longer than its three mirror images. DRC and LVS pass it, and the row `quad_gate_balance` of `quad.toml` (spread of the LO over the four gates, at most 2 %) catches it.
 
@@ -302,7 +447,7 @@ gm and quad are drawn by `layout/gm.tcl` and `layout/quad.tcl` with the kit's de
 
 The model (`model/`, run as the command benches `model` and `iip2` of `signoff/mixer.toml`) takes every input from simulations of the same netlist that the transistor benches use at the corner, so gm and quad are extracted and the other blocks are schematic. Its figures are small-signal: every product is carried to the first order in which it appears.
 
-- **Fits.** One operating point of the whole mixer (LO and RF idle), then DC sweeps of the whole mixer with a source on every net that a fit moves, each held at its operating-point voltage. The main device's drain-node current is fitted against gate, source and drain together (every cross term to order 5), the aux's against its gate and drain, each switch's against its channel at gate levels 25 mV apart from -0.1 V to VDD + 0.1 V, and the IF amplifier's two output currents against both gates and both outputs. Because the mixer's own devices are fitted, each mismatch sample carries its own draws into the fits.
+- **Fits.** One operating point of the whole mixer (LO and RF idle), then DC sweeps of the whole mixer with a source on every net that a fit moves, each held at its operating-point voltage. The main device's drain-node current is fitted against gate, source and drain together (every cross term to order 5), the aux's against its gate, its pair's common source and the drain (the aux pair's terms only, since the drain-only terms are the main fit's), each switch's against its channel at gate levels 25 mV apart from -0.1 V to VDD + 0.1 V, and the IF amplifier's two output currents against both gates and both outputs. Because the mixer's own devices are fitted, each mismatch sample carries its own draws into the fits.
 - **Linear network.** .ac runs with one injected current at a time. The Gm stage is a Thevenin source at SP/SN, the switches' side of the quad's coupling capacitors, with the quad's gate bias nets forced to VSS so that every switch is off (R2). Its 2x2 impedance is taken at f_RF + n f_LO for n from -11 to 11, which covers the sidebands of f_LO, 3 f_LO and 5 f_LO and beyond. The IF side's 2x2 impedance at XP/XN, the IF amplifier's transfer to its gates, outputs and the bench load, and the response of every Gm-stage net to currents injected at the drains and across the main devices come from the same runs (R3). Common-mode responses at the tone spacing and at 2 f come from a run with LO_HOLD asserted, where one switch of each side conducts, as one always does when the quad runs.
 - **Quad.** The LO waveform at each switch gate comes from a transient of the mixer with the LO alone (200 ns to settle, then 121 LO periods averaged into one). Each switch's conductance and its second- and third-order coefficients follow that waveform, and the quad is solved as a periodically time-varying network in the harmonic domain, keeping 23 LO harmonics. For a resistive source and ideal switches this reduces to 2/pi (a pytest case). The solution gives the running drain voltage, so c1 comes out complex with the quad attached (R17).
 - **IM3.** The Gm stage's third-order currents come from the fits evaluated with the running node phasors, including the second-order products fed back through the common-mode responses at the spacing and at 2 f (R6). They enter the quad as a Thevenin source at SP/SN. The switches' cubic terms, the switches' g2 acting on the Gm stage's common-mode second-order voltage, and the IF amplifier's cubic terms add as currents in the same solution, so the four shares combine with their phases.
@@ -385,7 +530,7 @@ These runs are copies of the `two_tone` run deck, HL only, with the window loop 
 
 ### DC-fit residual table
 
-Run: `make dc-fit`, which is `signoff sim signoff/mixer.toml dc_fit --corner tt,ss_cold,ff_hot`, and `python3 -m model.dc_fit` after each corner's deck. The deck takes the whole mixer's operating point (LIN_EN high, LO and RF idle), then sweeps fixture copies of XM1 and XM3 about it over +-20 mV. The main copy has its source and gate moved in opposite directions by the sweep v, as the cross-coupling does, so its coefficients include the doubled gate drive and the body effect. The aux copy has its gate swept with source and drain held. The fits are of order 5. Over +-60 mV an order-5 fit pulled the main g3 by 4.5% against an order-7 one, so the span was cut to +-20 mV, where the g3 of a +-10 mV fit differs by at most 0.5%.
+Run (on the landed circuit; the bench was removed with the fourth linearisation design): `make dc-fit`, which was `signoff sim signoff/mixer.toml dc_fit --corner tt,ss_cold,ff_hot`, and `python3 -m model.dc_fit` after each corner's deck. The deck takes the whole mixer's operating point (LIN_EN high, LO and RF idle), then sweeps fixture copies of XM1 and XM3 about it over +-20 mV. The main copy has its source and gate moved in opposite directions by the sweep v, as the cross-coupling does, so its coefficients include the doubled gate drive and the body effect. The aux copy has its gate swept with source and drain held. The fits are of order 5. Over +-60 mV an order-5 fit pulled the main g3 by 4.5% against an order-7 one, so the span was cut to +-20 mV, where the g3 of a +-10 mV fit differs by at most 0.5%.
 
 Main current k is drawn out of the drain against the source swing v. Aux current h is sourced into the drain against its source-gate swing, which is -v_d because its gate follows the drain. With G = 1/R_L + h1, the drain swing v_d = a1 v + a2 v^2 + a3 v^3 has G a1 = -k1, G a2 = h2 a1^2 - k2 and G a3 = 2 h2 a1 a2 - h3 a1^3 - k3. In the notation of the plan, k1 = -2g1, k3 = -8g3, and the cubic residual 8g3 - c1^3 g3c is -k3 - a1^3 h3.
 
@@ -461,4 +606,9 @@ Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt`. The IF amplifier's g
 - **A noise sideband left out.** The model's noise estimate left out the upper sideband of 5 f_LO. Found by a known-answer case; mended.
 - **A pytest tolerance that could not fail.** `pytest.approx` with only a relative tolerance keeps its absolute tolerance of 1e-12, which passes any two noise densities near 1e-16 V^2/Hz. The case now sets abs=0 and fails with the sideband left out.
 - **CI time on a slower machine.** The commit whose CI had taken 22.4 minutes and 126 CPU-minutes took 45.5 minutes and 271 CPU-minutes on this machine, over the 30 minutes and about 150 CPU-minutes aimed for. Cause: slower cores that lose more under load, with 17 ngspice runs on 8 cores, and the main-bias fault rerunning the model bench at three corners. Fixed by judging that fault with `s11` and running the HG two-tone at tt alone (see CI time): 27.6 and 30.4 minutes and 165 and 177 CPU-minutes in two runs, still above the 150 CPU-minutes aimed for.
+- **Aux current set from the -20 dBm peak.** The first tail (49 uA at tt) was chosen where the two-tone at -20 dBm peaked, but the swept levels showed the transistors over-cancelled at -25 and -30 dBm, and the model put its null at 0.77 of that current. Cause: the aux is not small-signal at -20 dBm, so its fifth order moves the reading. The tail went to the model's null (39.5 uA). Recorded in attempt 4.
+- **Aux on a supply rail.** A PMOS aux, from its own or from the opposite drain, added compression at every bias, through its g2 on the drains' common mode. Fixed with a differential pair on a tail.
+- **IF amplifier gain by current at one tail.** Scaling width and current at a constant degeneration ratio raised the gain but lost 0.65 V of input IIP3 at ff_hot, where the degeneration's DC drop took the pair's Vds. Fixed by a tail on each side with the degeneration bridging the sources.
+- **IF offset from short resistors.** The 70.5 mV worst sample came mostly from the head resistance of the single short degeneration resistors. Fixed by four long segments in parallel.
+- **The DC-fit bench of the first aux.** `dc_fit` fitted the old PMOS aux as a grounded device and no longer describes the circuit. It was removed with its post script and tests. The DC-fit residual table in these notes is kept as it was measured on the landed circuit.
 - **The search for the low-level component.** Time step, tolerances and device bypass were ruled out before the LO buffer was found to set it (see Two-tone level); its stage is still open.
