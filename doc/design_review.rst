@@ -221,7 +221,7 @@ The plan was reviewed before design work by reviewers who read only the specific
      - A whole ``.ci/run`` took 49 minutes on 8 cores in its record and 101 minutes, failing, at review, with the two-tone and one iip2 sample timed out; 252 CPU-minutes cannot fit a 2-core machine.
      - Each two-tone mode is its own ngspice run inside the model bench, which no longer runs its own third copy, and HG runs at tt alone, where its improvement row is judged; 4 ps steps, windows after 400 ns, one .ac sweep for each run of LO sidebands, the mismatch figures taken from the iip2 samples' own runs; the main-bias fault judged by ``s11``, the shortest bench that shows it.
      - ``.ci/run`` on a clean clone, its time in the README.
-     - yes: 27.6 and 30.4 minutes of wall time and 165 and 177 CPU-minutes in two clean-clone runs of the same code on the 8-core development machine, every row judged at every corner it names, each bench's limit at least 2.3 times its wall time (README); the CPU time is 10 to 18 % above the 150 minutes aimed for, 83 to 89 minutes a core on 2 cores (estimate)
+     - yes: 19.5 minutes of wall time and 119 CPU-minutes in the clean-clone run of the fourth design on the 8-core development machine (27.6 and 30.4 minutes, 165 and 177 CPU-minutes for the third design on the same machine in an earlier session), every row judged at every corner it names, each bench's limit at least three times its wall time (README); about 60 minutes a core on 2 cores (estimate)
    * - R31
      - high
      - With the Gm stage's share 6 dB below the back end's and 15 degrees of aux phase error, the best improvement over all angles is 3.1 dB; the model and the transistors must pass with one aux setting although their HL IIP3 differed by 0.7 dB.

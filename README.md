@@ -56,7 +56,7 @@ The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes
 | IIP3 improvement from LIN_EN | at least 4 dB | 7.71 | | | model, `model` |
 | IIP2, HL, worst of 20 samples | at least +35 dBm | +50.3 | | | model, `iip2` |
 | Supply power, HL / HG | at most 20 mW | 15.55 / 15.47 | | | extracted, `power` |
-| Model gain against `conv_gain`'s run | at most 1.0 dB | 0.08 | 0.10 | 0.08 | model against extracted, `model` |
+| Model gain against `conv_gain`'s run | at most 1.0 dB | 0.09 | 0.10 | 0.08 | model against extracted, `model` |
 | Model IIP3 against the two-tone | at most 1.5 dB | **3.64** | 1.16 | 0.07 | model against extracted, `model`, unmet |
 | IIP3, HL, two-tone at -20 dBm a tone | at least -2 dBm | +10.92 | +6.03 | +15.23 | extracted, `model` |
 | IIP3 improvement, two-tone | at least 4 dB | 4.69 | | | extracted, `model` |
@@ -102,18 +102,18 @@ Every simulation target draws the layout first, so each works on a fresh clone. 
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, was run twice on these benches and the same code, and passed both times: SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml`. The first took 27.6 minutes of wall time and 165 CPU-minutes (9839 s user, 61 s system), with `mixer.toml` at 1270 s for its rows and 133 s for its three planted faults and `quad.toml` at 122 s and 117 s. The second, whose commit changed only documents, took 30.4 minutes and 177 CPU-minutes (1352 s and 159 s, 146 s and 150 s). `gm.toml` takes a few seconds. So the wall time sits at the 30 minutes aimed for, and the CPU time is 10 to 18 % over the 150 CPU-minutes aimed for. On 2 cores that CPU time would take 83 to 89 minutes, inside CI's 120 (an estimate; no 2-core run was made).
+`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, passed on the commit that brought in the fourth linearisation design: SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` (its one failing row, `iip3_error`, stands in `signoff/pending`), and the three planted faults of `mixer.toml` and the one of `quad.toml` caught. It took 19.5 minutes of wall time and 119 CPU-minutes (7052 s user, 59 s system), with `mixer.toml` at 864 s for its rows and 116 s for its faults and `quad.toml` at 85 s and 92 s. On 2 cores that CPU time would take about 60 minutes, inside CI's 120 (an estimate; no 2-core run was made). The commit after it changed only this paragraph and the figures it quotes.
 
-CPU time of one run of each bench at tt, measured with `/usr/bin/time` around `signoff sim signoff/mixer.toml BENCH --corner tt` (gm and quad extracted) on the same machine, and the wall time of each run inside the first of those CI runs, from the times of the files each run left in `build/signoff`. While the CI run's model and iip2 jobs overlapped, up to 15 ngspice runs shared the 8 cores, so a run there takes two to three times its time alone.
+Wall time of each run inside that CI run, from the times of the files each run left in `build/signoff`. Up to 15 ngspice runs shared the 8 cores while the model and iip2 jobs overlapped.
 
-| Bench | CPU time of one run alone | Wall time a run in CI | Runs in CI |
-|---|---|---|---|
-| model (its fits, .ac, .noise and LO runs, and the two-tone and conv_gain transients it starts beside them: four ngspice runs at tt, three elsewhere) | 20.9 min at tt (433 s wall), 13.7 min at ss_cold | 12.5 to 13.3 min | 3 |
-| iip2 (one mismatch sample) | 2.5 min | 2.5 to 6.8 min | 20 |
-| power | 5.3 min, beside the model run at tt | 4.8 min | 1 |
-| conv_gain | 2.2 min | 6.5 min in `mixer.toml`, 1.9 to 2.0 min in `quad.toml` | 3 in `mixer.toml`; 3 in `quad.toml` and 3 more for its fault |
-| startup | 1.1 min | 1.2 to 1.4 min | 3, and 3 more for each of two faults |
-| hold, ifamp_op | 0.3 min each | 0.3 to 0.5 min | 1 and 3 |
-| s11, stability | under 0.1 min each | under 0.1 min | 3 each, and s11 3 more for a fault |
+| Bench | Wall time a run in CI | Runs in CI |
+|---|---|---|
+| model (its fits, .ac, .noise and LO runs, and the two-tone and conv_gain transients it starts beside them: four ngspice runs at tt, three elsewhere) | 8.8 to 9.1 min | 3 |
+| iip2 (one mismatch sample) | 2.2 to 4.9 min | 20 |
+| conv_gain | 4.3 to 4.6 min | 3 in `mixer.toml`, 3 in `quad.toml` and 3 more for its fault |
+| power | 3.3 min | 1 |
+| startup | 1.1 to 1.2 min | 3, and 3 more for each of two faults |
+| hold, ifamp_op | 0.3 to 0.4 min | 1 and 3 |
+| s11, stability | under 0.1 min | 3 each, and s11 3 more for a fault |
 
-A two-tone run in one mode is about 6 CPU-minutes of the model bench's time on this machine (1.4 us at a 4 ps step, extracted). Every bench's time limit is at least twice its wall time in that run: the model's 30 minutes against 13.3, the others' 30 minutes against at most 6.8. Running `gm.toml` and `quad.toml` beside `mixer.toml` was tried and taken out again: the extra load made the whole run slower (31.8 minutes, 217 CPU-minutes). An earlier run of the same benches, with the main-bias fault judged by the model bench and the HG two-tone at every corner, took 22.4 minutes and 126 CPU-minutes on an earlier development machine and 45.5 minutes and 271 CPU-minutes on this one, where conv_gain alone takes 131 s against 85 s there. `doc/design_notes.md` (section CI time) gives what moved.
+Every bench's time limit is at least three times its wall time in that run: the model's 30 minutes against 9.1, the others' 30 minutes against at most 4.9. The earlier CI runs of the third design on this machine took 27.6 and 30.4 minutes and 165 and 177 CPU-minutes; this machine ran faster in this session (a two-tone run alone took about 3.5 minutes of wall time against about 6 before), so the two sets of figures do not compare bench by bench. `doc/design_notes.md` (section CI time) gives what moved in the earlier work.

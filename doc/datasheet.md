@@ -54,7 +54,7 @@ Runs:
 | IIP3 improvement from LIN_EN | at least 4 dB (tt) | 7.71 | 1.40 | 7.11 | model |
 | IIP2, HL, worst of 20 samples | at least +35 dBm | +50.3 | | | model, iip2 |
 | Supply power, HL / HG | at most 20 mW | 15.55 / 15.47 | | | extracted, `power` |
-| Model gain against `conv_gain`'s run | at most 1.0 dB | 0.08 | 0.10 | 0.08 | model against extracted |
+| Model gain against `conv_gain`'s run | at most 1.0 dB | 0.09 | 0.10 | 0.08 | model against extracted |
 | DSB noise figure estimate (stretch) | at most 10 dB (tt) | **19.6** | | | model, unmet |
 | IIP2, worst of 20 samples (stretch) | at least +45 dBm | +50.3 | | | model, iip2 |
 
