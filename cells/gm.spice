@@ -27,16 +27,16 @@ XRL2 VDD DN VSS sky130_fd_pr__res_high_po_5p73 l=2.5
 
 * POST-DISTORTION AUX PAIR
 * A differential pair on the drains, each gate driven from its own drain through a divider of about
-* 0.8. Its tanh takes current off a drain less and less as the swing grows, which expands the drains
+* 0.7. Its tanh takes current off a drain less and less as the swing grows, which expands the drains
 * where the stage compresses, and the tail keeps its even-order currents off the drains.
-XM3 DP GA1 ASRC VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=17.74 ps=17.74   $ moderate inversion at 24 uA, the null barely moves from 16 to 32 um
+XM3 DP GA1 ASRC VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=17.74 ps=17.74   $ weak to moderate inversion at 20 uA, the null barely moves from 16 to 32 um
 XM4 DN GA2 ASRC VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=17.74 ps=17.74
 XC3 GA1 DP sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 100 fF
 XC4 GA2 DN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XC5 GA1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ 20 fF, with the aux gate about 0.8 of the drain swing
+XC5 GA1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ 20 fF, the aux gate near 0.7 of the drain swing with its wiring
 XC6 GA2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XR3 VGA GA1 VSS sky130_fd_pr__res_high_po_0p35 l=20   $ 21 kohm, holds the gates at the tone spacing
 XR4 VGA GA2 VSS sky130_fd_pr__res_high_po_0p35 l=20
-XMT ASRC VAT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=26.32 ps=26.32   $ six NMOS units, 48 uA at tt, none in HG
+XMT ASRC VAT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=26.32 ps=26.32   $ six NMOS units, 39.5 uA at tt, none in HG
 
 .ends gm
