@@ -108,6 +108,7 @@ The improvement stays above 4 dB in every sample, but its spread is wide because
 ### Checks of the aux on broken copies
 
 - Aux gates driven from the opposite drains (a copy of `gm` with XC3 and XC4 swapped, gm schematic, tt): the two-tone at -20 dBm read HL +3.38 dBm, against HG +6 dBm, and the model's improvement read -2.35 dB (`phasors`). Both improvement rows fail on it.
+- The same slip, drawn in gm as well as written in its schematic, is the planted fault `aux_gates_crossed` of `mixer.toml`. In the drawn cell the aux gate riser of each half lands on the other half's gate track, and DRC and LVS of `gm.toml` pass it. On a patched copy with gm extracted, the model bench at tt read an improvement of -1.82 dB (HL +5.09 dBm, HG +6.92 dBm) and the two-tone -1.83 dB (HL +4.41 dBm, HG +6.25 dBm), so `iip3_gain` fails. A copy with only the layout patched fails LVS on the two aux gate nets, so the schematic carries the slip too.
 - Aux tail dead: HG is that circuit, since LIN_EN low holds VAT at VSS, and both rows then read 0 dB by definition.
 
 ### Crossings
