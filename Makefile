@@ -7,7 +7,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test layout layout-png signoff conv-gain model two-tone band s11-record phasors aux-sweep iip3-samples crossings-two-tone records clean
+.PHONY: check test layout layout-png signoff conv-gain model two-tone band s11-record phasors aux-sweep iip3-samples crossings-two-tone records iq-gain iq-settle iq-if-corner iq-crossings lodiv-crossings lodiv-samples clean
 
 check: test signoff
 
@@ -57,6 +57,29 @@ iip3-samples: layout
 
 crossings-two-tone: layout
 	signoff sim signoff/design/crossings.toml two_tone --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --at lin=1,0 --out build/records/crossings
+
+# QUADRATURE PAIR RECORDS
+IQ_CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,ss_hot_lv
+
+iq-gain: layout
+	signoff sim signoff/mixer_iq.toml iq_gain --corner $(CORNERS) --out build/records/iq_gain
+
+# Each path's gain and phase in successive IF periods after the LO starts
+iq-settle: layout
+	signoff sim signoff/mixer_iq.toml iq_settle --corner $(CORNERS) --out build/records/iq_settle
+
+# Each path's gain at a 2 MHz IF beside the 20 MHz of iq_gain, one 2 MHz period as the window
+iq-if-corner: layout
+	signoff sim signoff/mixer_iq.toml iq_gain --corner $(CORNERS) --at frf=2.418e9 --out build/records/iq_if_corner
+
+iq-crossings: layout
+	signoff sim signoff/design/crossings_iq.toml iq_gain --corner $(IQ_CROSSINGS) --out build/records/iq_crossings
+
+lodiv-crossings: layout
+	signoff sim signoff/design/crossings_iq.toml lodiv --corner $(IQ_CROSSINGS) --out build/records/lodiv_crossings
+
+lodiv-samples: layout
+	signoff sim signoff/mixer_iq.toml lodiv --corner tt --samples 20 --out build/records/lodiv_samples
 
 # Needs make phasors, make two-tone, make band and make s11-record first.
 records:
