@@ -85,10 +85,10 @@ def iip2_dbm(gain, im2):
 
 def main():
     corner = Corner()
-    rows = sims.lo_run(corner, "lo")
+    rows = sims.lo_run(corner, "lo", coarse_until=sims.COARSE_UNTIL)
     drive = sims.lo_drive(corner, "lo", rows)
     op = sims.operating_point(corner, 1, "hl")
-    fits = sims.dc_fits(corner, 1, "hl", op, corner.vdd)
+    fits = sims.dc_fits(corner, 1, "hl", op, corner.vdd, bypass=True)
     responses = Responses(sims.responses(corner, 1, 0, "hl_off", plan(), quad_off=True))
     gain, parts, cm_to_dm = terms(fits, drive, responses)
 

@@ -104,11 +104,12 @@ def _dc(inner, inner_center, inner_span, inner_points, outer, outer_center, oute
             f"{outer_center + outer_span + outer_step / 2:.9g} {outer_step:.9g}")
 
 
-def dc_fits(corner, lin, tag, op, vdd):
+def dc_fits(corner, lin, tag, op, vdd, bypass=False):
     """Taylor fits of every nonlinear device about the operating point, from DC sweeps of
     the whole mixer with its nets forced. Currents are into each forcing source's net from
-    the circuit, which is what the circuit draws out of that net with a minus sign."""
-    lines = []
+    the circuit, which is what the circuit draws out of that net with a minus sign. With
+    bypass, ngspice skips the devices whose terminals did not move since the last point."""
+    lines = ["option bypass=1"] if bypass else []
 
     # MAIN DEVICES
     # Gate and drain swept, source stepped: every third-order cross term of the three.
@@ -296,29 +297,50 @@ def lo_sweeps(frequencies, f_lo=F_LO):
 # LO DRIVE AT THE SWITCHES
 
 # The quad gate bias is within 3 mV of settled 300 ns after the LO starts at ss_cold (within
-# 1 mV at tt); most of each iip2 sample's time is this run (design notes, Fixes).
+# 1 mV at tt); the LO run is the longest simulation of each iip2 sample (design notes, Fixes).
 LO_SETTLE = 300e-9
 LO_PERIODS = 121   # 50 ns at 2.42 GHz
 LO_SAMPLES = 256
 LO_STEP = 4e-12
 LO_NODES = list(SWITCHES) + ["sp", "sn", "xp", "xn"]
 
+# COARSE START
+# The iip2 bench leaves the step of its LO run to ngspice's truncation-error control, with
+# trtol raised from its default of 7, up to COARSE_UNTIL, and runs the rest of the settle and
+# the window at LO_STEP. At tt that moved the gates' mean in the window by 0.3 mV.
+COARSE_UNTIL = 270e-9
+COARSE_TRTOL = 56
+NGSPICE_TRTOL = 7
 
-def lo_run(corner, tag):
+
+def lo_run(corner, tag, coarse_until=None):
     """Gate and channel waveforms of the switches over the last 121 LO periods of a run with
-    the LO alone (HL, RF idle), on a uniform time grid."""
+    the LO alone (HL, RF idle), on a uniform time grid. With coarse_until the run pauses
+    there and resumes at LO_STEP."""
     stop = LO_SETTLE + LO_PERIODS / F_LO
     nodes = {name: gate for name, (_, gate, _) in SWITCHES.items()}
     nodes.update({name: QUAD_NODES[name] for name in ("sp", "sn", "xp", "xn")})
     saves = " ".join(_vector(node) for node in nodes.values())
     lets = "\n".join(f"let {name} = {_vector(node)}" for name, node in nodes.items())
-    control = (f"tran {LO_STEP:.9g} {stop:.9g} {LO_SETTLE:.9g} {LO_STEP:.9g}\nlinearize {saves}\n{lets}\n"
-               f"wrdata lo_{tag}.txt {' '.join(nodes)}\n")
+    if coarse_until is None:
+        analysis = f"tran {LO_STEP:.9g} {stop:.9g} {LO_SETTLE:.9g} {LO_STEP:.9g}"
+        pauses = 0
+    else:
+        # With no maximum step on the tran line its step is the limit, which nostepsizelimit
+        # lifts until the pause. The stop must be deleted before resume, or it fires again.
+        analysis = (f"set nostepsizelimit\noption trtol={COARSE_TRTOL}\n"
+                    f"stop when time > {coarse_until:.9g}\n"
+                    f"tran {LO_STEP:.9g} {stop:.9g} {LO_SETTLE:.9g}\n"
+                    f"delete all\nunset nostepsizelimit\noption trtol={NGSPICE_TRTOL}\nresume")
+        pauses = 1
+    control = f"{analysis}\nlinearize {saves}\n{lets}\nwrdata lo_{tag}.txt {' '.join(nodes)}\n"
     body = mixer_fixture(1, 0, lo_on=True) + f"\n.save {saves}\n"
-    run(corner, f"lo_{tag}", deck(corner, f"LO drive at the quad, {tag}", body, control))
+    run(corner, f"lo_{tag}", deck(corner, f"LO drive at the quad, {tag}", body, control), pauses)
     rows = table(corner, f"lo_{tag}.txt")
     if "time" not in rows:
         raise ValueError(f"lo_{tag}.txt: no time column")
+    if rows["time"][-1] < stop - LO_STEP:
+        raise ValueError(f"lo_{tag}.txt: ends at {rows['time'][-1]:.6g} s, short of {stop:.6g} s")
     return rows
 
 

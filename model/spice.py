@@ -90,11 +90,16 @@ LOG_FAILURES = ("simulation interrupted", "no such vector", "timestep too small"
                 "aborted", "undefined parameter", "unable to open")
 
 
-def check_log(name, log_text, returncode, log_path):
-    """Raise SimulationError for a non-zero exit or a log line that reports a failure."""
+def check_log(name, log_text, returncode, log_path, pauses=0):
+    """Raise SimulationError for a non-zero exit or a log line that reports a failure. A deck
+    that stops its own transient and resumes it logs each stop as an interruption, so up to
+    pauses such lines are let through."""
     bad = [line.strip() for line in log_text.splitlines()
            if line.lower().startswith(("error", "fatal"))
            or any(phrase in line.lower() for phrase in LOG_FAILURES)]
+    interrupted = [line for line in bad if line.lower() == "tran simulation interrupted"]
+    if len(interrupted) <= pauses:
+        bad = [line for line in bad if line not in interrupted]
     if returncode != 0 or bad:
         detail = bad[0] if bad else f"exit {returncode}"
         raise SimulationError(f"{name}: ngspice failed ({detail}); see {log_path}")
@@ -103,8 +108,8 @@ def check_log(name, log_text, returncode, log_path):
 class Run:
     """One ngspice run going on in the background, in the corner's folder."""
 
-    def __init__(self, name, path, log, folder):
-        self.name, self.path, self.log = name, path, log
+    def __init__(self, name, path, log, folder, pauses=0):
+        self.name, self.path, self.log, self.pauses = name, path, log, pauses
         self.process = subprocess.Popen(["ngspice", "-b", "-o", log, path], cwd=folder,
                                         stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                                         stderr=subprocess.DEVNULL)
@@ -117,7 +122,7 @@ class Run:
                 text_log = handle.read()
         except FileNotFoundError:
             raise SimulationError(f"{self.name}: ngspice wrote no log (exit {returncode})") from None
-        check_log(self.name, text_log, returncode, self.log)
+        check_log(self.name, text_log, returncode, self.log, self.pauses)
         return self.log
 
     def stop(self):
@@ -126,18 +131,18 @@ class Run:
             self.process.wait()
 
 
-def start(corner, name, text):
+def start(corner, name, text, pauses=0):
     """Start one deck in the corner's folder; finish() waits for it and checks its log."""
     path = os.path.join(corner.folder, f"{name}.sp")
     log = os.path.join(corner.folder, f"{name}.log")
     with open(path, "w") as handle:
         handle.write(text)
-    return Run(name, path, log, corner.folder)
+    return Run(name, path, log, corner.folder, pauses)
 
 
-def run(corner, name, text):
+def run(corner, name, text, pauses=0):
     """Run one deck in the corner's folder and fail on any ngspice error."""
-    return start(corner, name, text).finish()
+    return start(corner, name, text, pauses).finish()
 
 
 def table(corner, name):

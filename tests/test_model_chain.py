@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from model import polyfit
+from model import polyfit, sims
 from model.chain import Responses, noise_figure, worse
 from model.bench import bench_deck, printed_figures
 from model.iip2 import iip2_dbm
@@ -289,6 +289,57 @@ def test_log_check_refuses_a_nonzero_exit():
 
 def test_log_check_passes_a_clean_run():
     assert check_log("ac_hl_off", log_case("ngspice_clean.log"), 0, "ngspice_clean.log") is None
+
+
+def test_log_check_lets_through_a_planned_pause():
+    assert check_log("lo_lo", log_case("ngspice_paused.log"), 0, "ngspice_paused.log", pauses=1) is None
+
+
+def test_log_check_refuses_an_unplanned_pause():
+    with pytest.raises(SimulationError, match="interrupted"):
+        check_log("lo_lo", log_case("ngspice_paused.log"), 0, "ngspice_paused.log")
+
+
+def test_log_check_refuses_a_second_interruption():
+    text = log_case("ngspice_paused.log") + "\ntran simulation interrupted\n"
+    with pytest.raises(SimulationError, match="interrupted"):
+        check_log("lo_lo", text, 0, "ngspice_paused.log", pauses=1)
+
+
+# LO RUN WITH A COARSE START
+
+class CornerStub:
+    folder, header, netlist = CASES, "header.spice", "cells.spice"
+
+
+def lo_deck(monkeypatch, coarse_until, end):
+    decks = []
+    monkeypatch.setattr(sims, "run", lambda corner, name, text, pauses=0: decks.append((text, pauses)))
+    times = np.arange(0, 12501) * sims.LO_STEP + sims.LO_SETTLE
+    monkeypatch.setattr(sims, "table", lambda corner, name: {"time": times[times <= end]})
+    sims.lo_run(CornerStub, "lo", coarse_until=coarse_until)
+    return decks[0]
+
+
+def test_lo_run_resumes_at_the_bench_step(monkeypatch):
+    text, pauses = lo_deck(monkeypatch, sims.COARSE_UNTIL, 1)
+    control = text[text.index(".control"):].splitlines()
+    assert pauses == 1
+    assert control.index("stop when time > 2.7e-07") < control.index("tran 4e-12 3.5e-07 3e-07")
+    assert control.index("delete all") < control.index("resume")
+    assert control.index(f"option trtol={sims.NGSPICE_TRTOL}") < control.index("resume")
+    assert control.index("unset nostepsizelimit") < control.index("resume")
+
+
+def test_lo_run_without_coarse_start_is_one_transient(monkeypatch):
+    text, pauses = lo_deck(monkeypatch, None, 1)
+    assert pauses == 0
+    assert "tran 4e-12 3.5e-07 3e-07 4e-12" in text and "resume" not in text
+
+
+def test_lo_run_refuses_a_short_run(monkeypatch):
+    with pytest.raises(ValueError, match="short of"):
+        lo_deck(monkeypatch, sims.COARSE_UNTIL, 3.2e-7)
 
 
 def test_corner_outside_signoff_fails():

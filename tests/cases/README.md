@@ -6,3 +6,4 @@
 - `ac_point.txt` is one .ac point in the named-column form that the model's decks write, and `ac_garbled.txt` the same with a value that is not a number.
 - `two_tone.log` holds the lines of an ngspice log that the model bench reads after one of its transistor two-tone runs, and `two_tone_garbled.log` a log whose figure is not finite.
 - `ngspice_clean.log` is the log of a run that went through, which the log check in `model.spice` must pass. Each of `ngspice_no_such_command.log`, `ngspice_aborted.log`, `ngspice_undefined_parameter.log` and `ngspice_unable_to_open.log` stops on the failure its name gives, with no line that starts with "Error", so the check must refuse it on that phrase alone.
+- `ngspice_paused.log` is the log of an LO run that stopped its transient once and resumed it to the end. The check must pass it when the deck planned that one pause, and refuse it otherwise.
