@@ -307,10 +307,9 @@ LO_NODES = list(SWITCHES) + ["sp", "sn", "xp", "xn"]
 # COARSE START
 # The iip2 bench leaves the step of its LO run to ngspice's truncation-error control, with
 # trtol raised from its default of 7, up to COARSE_UNTIL, and runs the rest of the settle and
-# the window at LO_STEP. At tt that moved the gates' mean in the window by 0.3 mV.
+# the window at LO_STEP. At tt that moved the gates' mean in the window by 0.1 mV.
 COARSE_UNTIL = 270e-9
 COARSE_TRTOL = 56
-NGSPICE_TRTOL = 7
 
 
 def lo_run(corner, tag, coarse_until=None):
@@ -327,11 +326,14 @@ def lo_run(corner, tag, coarse_until=None):
         pauses = 0
     else:
         # With no maximum step on the tran line its step is the limit, which nostepsizelimit
-        # lifts until the pause. The stop must be deleted before resume, or it fires again.
+        # lifts until the pause. ngspice tests a stop only at saved points, so saving starts
+        # at the pause, and the stop must be deleted before resume or it fires again. An
+        # option set in the pause never reaches the resumed run, so trtol stays raised; the
+        # 4 ps limit holds every step there, with none rejected.
         analysis = (f"set nostepsizelimit\noption trtol={COARSE_TRTOL}\n"
                     f"stop when time > {coarse_until:.9g}\n"
-                    f"tran {LO_STEP:.9g} {stop:.9g} {LO_SETTLE:.9g}\n"
-                    f"delete all\nunset nostepsizelimit\noption trtol={NGSPICE_TRTOL}\nresume")
+                    f"tran {LO_STEP:.9g} {stop:.9g} {coarse_until:.9g}\n"
+                    f"delete all\nunset nostepsizelimit\nresume")
         pauses = 1
     control = f"{analysis}\nlinearize {saves}\n{lets}\nwrdata lo_{tag}.txt {' '.join(nodes)}\n"
     body = mixer_fixture(1, 0, lo_on=True) + f"\n.save {saves}\n"
@@ -341,7 +343,8 @@ def lo_run(corner, tag, coarse_until=None):
         raise ValueError(f"lo_{tag}.txt: no time column")
     if rows["time"][-1] < stop - LO_STEP:
         raise ValueError(f"lo_{tag}.txt: ends at {rows['time'][-1]:.6g} s, short of {stop:.6g} s")
-    return rows
+    window = rows["time"] > LO_SETTLE - LO_STEP / 2
+    return {name: column[window] for name, column in rows.items()}
 
 
 def lo_drive(corner, tag, rows=None):

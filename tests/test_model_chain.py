@@ -315,24 +315,24 @@ class CornerStub:
 def lo_deck(monkeypatch, coarse_until, end):
     decks = []
     monkeypatch.setattr(sims, "run", lambda corner, name, text, pauses=0: decks.append((text, pauses)))
-    times = np.arange(0, 12501) * sims.LO_STEP + sims.LO_SETTLE
+    times = np.arange(0, 20001) * sims.LO_STEP + sims.COARSE_UNTIL
     monkeypatch.setattr(sims, "table", lambda corner, name: {"time": times[times <= end]})
-    sims.lo_run(CornerStub, "lo", coarse_until=coarse_until)
-    return decks[0]
+    rows = sims.lo_run(CornerStub, "lo", coarse_until=coarse_until)
+    return decks[0] + (rows,)
 
 
 def test_lo_run_resumes_at_the_bench_step(monkeypatch):
-    text, pauses = lo_deck(monkeypatch, sims.COARSE_UNTIL, 1)
+    text, pauses, rows = lo_deck(monkeypatch, sims.COARSE_UNTIL, 1)
     control = text[text.index(".control"):].splitlines()
     assert pauses == 1
-    assert control.index("stop when time > 2.7e-07") < control.index("tran 4e-12 3.5e-07 3e-07")
+    assert control.index("stop when time > 2.7e-07") < control.index("tran 4e-12 3.5e-07 2.7e-07")
     assert control.index("delete all") < control.index("resume")
-    assert control.index(f"option trtol={sims.NGSPICE_TRTOL}") < control.index("resume")
     assert control.index("unset nostepsizelimit") < control.index("resume")
+    assert len(rows["time"]) == 12501 and rows["time"][0] == pytest.approx(sims.LO_SETTLE)
 
 
 def test_lo_run_without_coarse_start_is_one_transient(monkeypatch):
-    text, pauses = lo_deck(monkeypatch, None, 1)
+    text, pauses, _ = lo_deck(monkeypatch, None, 1)
     assert pauses == 0
     assert "tran 4e-12 3.5e-07 3e-07 4e-12" in text and "resume" not in text
 

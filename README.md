@@ -102,7 +102,7 @@ Every simulation target draws the layout first, so each works on a fresh clone. 
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, passed on the commit that brought in the fourth linearisation design: SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` (its one failing row, `iip3_error`, stands in `signoff/pending`), and the three planted faults of `mixer.toml` and the one of `quad.toml` caught. It took 19.5 minutes of wall time and 119 CPU-minutes (7052 s user, 59 s system), with `mixer.toml` at 864 s for its rows and 116 s for its faults and `quad.toml` at 85 s and 92 s. On 2 cores that CPU time would take about 60 minutes, inside CI's 120 (an estimate; no 2-core run was made). The commits after it changed only documents and comments.
+`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, passed on the commit that brought in the fourth linearisation design: SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` (its one failing row, `iip3_error`, stands in `signoff/pending`), and the three planted faults of `mixer.toml` and the one of `quad.toml` caught. It took 19.5 minutes of wall time and 119 CPU-minutes (7052 s user, 59 s system), with `mixer.toml` at 864 s for its rows and 116 s for its faults and `quad.toml` at 85 s and 92 s. On 2 cores that CPU time would take about 60 minutes, inside CI's 120 (an estimate; no 2-core run was made). The commits after it changed only documents and comments, until the iip2 bench's CPU time was cut by 45 to 50 % a sample timed alone, 38 % over a loaded 20-sample run (design notes, CI time); no timed CI run has been made since.
 
 Wall time of each run inside that CI run, from the times of the files each run left in `build/signoff`. Up to 15 ngspice runs shared the 8 cores while the model and iip2 jobs overlapped.
 

@@ -309,6 +309,50 @@ What the changes bought, against the third landing's 49.3 minutes and 252 CPU-mi
 
 The spec part of `mixer.toml` ends with `power`, which signoff starts after the 20 iip2 samples. On 2 cores the whole run would need 83 to 89 minutes of CPU time a core, inside CI's 120 (an estimate; no 2-core run was made). The model bench's limit is 30 minutes, 2.3 times its wall time here; every other bench keeps signoff's 30 minutes, at least 4 times its wall time.
 
+### Cost of an iip2 sample
+
+We timed each run of sample 1 alone, from the decks in its run folder under signoff's start-up file, with other jobs sharing the machine (so each figure moved by up to 10 % between repeats).
+
+| Run | CPU before | CPU after | Change |
+|---|---|---|---|
+| LO run | 71 to 80 s | 38 s | coarse start up to 270 ns |
+| DC fits | 39 to 45 s | 28 to 32 s | device bypass |
+| .ac runs | 1.7 s | 1.6 s | none |
+| Operating point | 0.4 s | 0.3 s | none |
+| Model in Python | 11.2 s | 0.4 s | one OpenBLAS thread |
+| Sample | 123 to 138 s | 68 to 72 s | |
+
+- The LO run held its 4 ps limit from t = 0, 87 500 steps for 350 ns. It now runs to 270 ns with no step limit and trtol at 56 (ngspice's default is 7), stops, and resumes at 4 ps for the last 30 ns of the settle and the 121-period window, which still opens at 300 ns. That takes 20 700 steps to 270 ns, rejected ones included, and 20 000 after it, none rejected. Newton's tolerance (reltol 1e-4) is the same throughout. On sample 1 the mean of each quad gate over the window moved by 0.1 mV and that of SP, SN, XP and XN by 0.02 mV, well inside the 1 mV to which the gate bias has settled at 300 ns.
+- ngspice applies an option changed during the pause only to the next analysis, so trtol stays at 56 after the resume. The 4 ps limit sets every step there.
+- Each point of the DC sweeps takes 14 Newton iterations, as many as a cold operating point, whatever the step, so ngspice seems to solve every point afresh. With `bypass=1` it skips the devices whose terminals did not move, and the swept currents agree with the full evaluation to 1e-10.
+- OpenBLAS ran a thread a core for the model's small least-squares fits.
+
+All 20 samples (`signoff sim signoff/mixer.toml iip2 --corner tt --samples 20 -j 3`, three at a time, load average near 8 on the 8 cores) took 25.7 CPU-minutes of user time against 41.3 in the run they were compared with, whose load is not known, so the whole run gained 38 % where a sample timed alone gained 45 to 50 %. No figure moved more than below.
+
+| Figure | Largest change over the 20 samples |
+|---|---|
+| `iip2_dbm` | 0.03 dB |
+| `iip2_gm_dbm`, `iip2_ifamp_dbm` | 0.006 dB |
+| `iip2_switches_dbm` | 0.08 dB (sample 13, where the term is at +93.7 dBm) |
+| `cg_20mhz_db`, `cm_to_dm_db` | 0.005 dB |
+| `if_offset_mv` | none |
+| `lo_duty_*_pct` | 0.016 % (two samples of the 4 ps grid) |
+
+Measured on sample 1 and not taken:
+
+| Option | LO run | Change |
+|---|---|---|
+| trtol 200 up to 270 ns | 25 s | gate mean 2.5 mV, IIP2 +0.07 dB |
+| trtol 200 up to 250 ns | 28 s | gate mean 1.1 mV, IIP2 +0.06 dB |
+| reltol 1e-3 for the whole run, no step limit up to 300 ns | 30 s | gate mean 1.5 mV, IIP2 +0.05 dB |
+| trtol 56 up to 300 ns, window straight after | 33 s | gate mean 0.3 mV, IIP2 +0.01 dB |
+| No step limit up to 300 ns at the default trtol | 66 s | IIP2 +0.006 dB |
+| A maximum step of 8 ps from t = 0 | 70 s | IIP2 -0.13 dB |
+| Device bypass in the LO run, 4 ps from t = 0 | 64 s | IIP2 -0.006 dB |
+| 60 LO periods in the window in place of 121 | about 6 s less | IIP2 +0.06 dB |
+
+The model bench keeps its LO run and fits as they were. It runs at ss_cold, where the gate bias is still 3 mV short at 300 ns, and its figures were recorded without these changes.
+
 ## Linearisation redesign
 
 ### What limits the Gm stage
