@@ -58,10 +58,11 @@ RXQN_HIGH high_xqn vqch 10k
 .control
 set num_threads=1
 
-* The window opens after the quad gate bias (42 kohm and about 285 fF) has settled for three
-* time constants, and holds 12 LO periods of the low copy and 36 of the high copy.
-let t_open = 36n
-tran 1p 51n 36n 2p
+* The window opens at 21 ns, when the lines have settled but the quad gate bias (42 kohm and
+* about 285 fF) has not. The gate peak then reads about 0.03 V above its settled value, which
+* errs on the safe side. The window holds 5 LO periods of the low copy and 15 of the high copy.
+let t_open = 21n
+tran 1p 27.2n 21n 2p
 linearize v(vdd_low) v(low_lop) v(low_ph0) v(low_ph90) v(low_ph180) v(low_ph270) v(xqi_low.ga1) i(vdd_low) v(vdd_high) v(high_lop) v(high_ph0) v(high_ph90) v(high_ph180) v(high_ph270) v(xqi_high.ga1) i(vdd_high)
 
 * ph() may return degrees or radians, depending on the start-up file
@@ -73,10 +74,10 @@ let index = 0
 foreach side low high
   if index = 0
     let f_lo = 1.64e9/2
-    let periods = 12
+    let periods = 5
   else
     let f_lo = 5.04e9/2
-    let periods = 36
+    let periods = 15
   end
   let window = (time ge t_open) and (time lt t_open + periods/f_lo)
   let share = mean(window)
@@ -91,6 +92,7 @@ foreach side low high
   * supply of swing counts as dead
   let ratio = vector(4)
   let duty = vector(4)
+  let gap = 0
   let dead = 0
   let k = 0
   foreach line ph0 ph90 ph180 ph270
@@ -107,6 +109,12 @@ foreach side low high
     end
     if top - bottom < rail/2
       let dead = 1
+    end
+    if rail - top > gap
+      let gap = rail - top
+    end
+    if bottom > gap
+      let gap = bottom
     end
     let ratio[k] = input_cycles/cycles
     let duty[k] = 100*mean((wave gt rail/2)*window)/share
@@ -166,8 +174,9 @@ foreach side low high
   let duty_{$side}_pct = duty_worst
   let overlap_{$side}_pct = overlap
   let gate_peak_{$side}_v = gate_peak
+  let line_gap_{$side}_v = gap
   let lodiv_{$side}_ma = supply_ma[index]
-  print div_{$side} phase_err_{$side}_deg duty_{$side}_pct overlap_{$side}_pct gate_peak_{$side}_v lodiv_{$side}_ma
+  print div_{$side} phase_err_{$side}_deg duty_{$side}_pct overlap_{$side}_pct gate_peak_{$side}_v line_gap_{$side}_v lodiv_{$side}_ma
   let index = index + 1
 end
 

@@ -32,13 +32,13 @@ CW_T T VSS 2f
 
 * LEVEL CONVERTER
 * AC-coupled and self-biased, so each line slices at the mean of its latch output.
-.subckt lodiv_level IN OUT VDD VSS
-XCC G IN sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 160 fF, 10x the stage gate
+.subckt lodiv_level IN OUT S1 VDD VSS
+XCC G IN sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 160 fF, 7x the stage gate
 XRF S1 G VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, 3 ns to settle
-XN1 S1 G VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ gain for 0.6 V of latch swing
-XP1 S1 G VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.175 as=2.175 pd=8.66 ps=8.66 $ P/N of 2.5 puts the trip near mid-rail
-XN2 OUT S1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ copy of stage 1, trips at its mean
-XP2 OUT S1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.175 as=2.175 pd=8.66 ps=8.66 $ copy of stage 1, trips at its mean
+XN1 S1 G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ drives stage 2 and the keeper near the rails at ss_rc_low
+XP1 S1 G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ P/N of 2.5 puts the trip near mid-rail
+XN2 OUT S1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ same P/N as stage 1, trips at its mean
+XP2 OUT S1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.175 as=2.175 pd=8.66 ps=8.66 $ same P/N as stage 1, trips at its mean
 CW_IN IN VSS 5f $ bottom plate
 CW_G G VSS 2f
 CW_S1 S1 VSS 2f
@@ -46,8 +46,8 @@ CW_OUT OUT VSS 4f $ route to two gates
 .ends lodiv_level
 
 * ANTIPHASE KEEPER
-* A weak cross-coupled pair between complementary converter outputs, so they cross together and
-* each keeps 50 % duty where the converter trip drifts from the latch mean.
+* A weak cross-coupled pair between complementary nodes of two converters, so they cross together.
+* One pair sits on the first-stage outputs and one on the converter outputs.
 .subckt lodiv_keeper A B VDD VSS
 XNAB B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1/6 of the converter
 XPAB B A VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 1/6 of the converter
@@ -63,12 +63,12 @@ XPBA A B VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 
 * 25 % gate, NAND2
 XNA P1 A NB VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ light load on the converter
 XNB NB B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ light load on the converter
-XPA P1 A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ ends the pulse as fast as the stack starts it
-XPB P1 B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ ends the pulse as fast as the stack starts it
+XPA P1 A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ 5 um narrows the pulse too far at ss_cold
+XPB P1 B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ 5 um narrows the pulse too far at ss_cold
 
 * buffer
 XN2 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ fanout near 2, passes the narrow pulse at ss_cold
-XP2 P2 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ fanout near 2, passes the narrow pulse at ss_cold
+XP2 P2 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ fast rise, passes the narrow pulse at the slow corners
 
 * taper, a NAND of P2 and RUN
 XN3 P3 P2 N3R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ fanout near 3 with XP3
@@ -78,7 +78,7 @@ XP3R P3 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * output driver
 XN4 OUT P3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ about 80 fF of quad gates and route
-XP4 OUT P3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=17.74 ps=17.74 $ about 80 fF of quad gates and route
+XP4 OUT P3 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=21.74 ps=21.74 $ lifts the line at the slow corners, about 80 fF of quad gates and route
 
 * wire-load estimates
 CW_NB NB VSS 1f
@@ -111,12 +111,14 @@ XLI QB Q I IB CK CKB BIAS VDD VSS lodiv_latch
 XLQ I IB Q QB CKB CK BIAS VDD VSS lodiv_latch
 
 * full-swing lines
-XCI I IC VDD VSS lodiv_level
-XCIB IB IBC VDD VSS lodiv_level
-XCQ Q QC VDD VSS lodiv_level
-XCQB QB QBC VDD VSS lodiv_level
+XCI I IC S1I VDD VSS lodiv_level
+XCIB IB IBC S1IB VDD VSS lodiv_level
+XCQ Q QC S1Q VDD VSS lodiv_level
+XCQB QB QBC S1QB VDD VSS lodiv_level
 XKI IC IBC VDD VSS lodiv_keeper
 XKQ QC QBC VDD VSS lodiv_keeper
+XKSI S1I S1IB VDD VSS lodiv_keeper
+XKSQ S1Q S1QB VDD VSS lodiv_keeper
 
 * phases
 * Each converter output drives one A and one B pin, so the four outputs are loaded alike.
