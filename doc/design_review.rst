@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. The review of the first landed circuit added R11 to R16, the review of the revised plan R17 to R21, the review of the third landing R22 to R30 and R36, and the review of the fourth-design plan R31 to R35. D1 was found while redesigning, and D2 while repairing the benches. "Exists" says whether the covering run is in the project now. Figures in the last column name their run and say whether they come from the schematic or from the extracted gm and quad.
+The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. The review of the first landed circuit added R11 to R16, the review of the revised plan R17 to R21, the review of the third landing R22 to R30 and R36, and the review of the fourth-design plan R31 to R35, the review of the fourth linearisation design R37 to R41, and the review of the quadrature plan Q1 to Q5. D1 was found while redesigning, and D2 while repairing the benches. "Exists" says whether the covering run is in the project now. Figures in the last column name their run and say whether they come from the schematic or from the extracted gm and quad.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +258,48 @@ The plan was reviewed before design work by reviewers who read only the specific
      - Every simulation target depends on ``layout``.
      - ``make conv-gain`` on a fresh clone.
      - yes: ``make conv-gain`` draws the layout first; run on a fresh clone, it ended with the conversion gain at tt
+   * - R37
+     - medium
+     - No planted fault moved a figure of the model once the main-bias fault was judged by ``s11``.
+     - The planted fault ``aux_gates_crossed`` couples each aux gate from the opposite drain in gm's schematic and drawn layout, and is judged by ``iip3_gain``, a row at tt alone.
+     - ``.ci/run`` faults of ``mixer.toml``.
+     - yes: on a patched copy the model's improvement read -1.82 dB and the two-tone's -1.83 dB at tt (``model``, extracted); DRC and LVS of ``gm.toml`` pass the patched copy
+   * - R38
+     - medium
+     - ``signoff/pending`` did not list the quadrature pair, its divider or the divider's fault.
+     - Keys with no colon for each unbuilt part, removed as each was built and run; the pair's rows still to build (its two-tone and the phase over mismatch) stay listed.
+     - The list printed in CI.
+     - yes
+   * - R40
+     - medium
+     - Below about -30 dBm a tone the single mixer's products stop falling 3:1 near -92 dBm at the output; the pair's LO path can carry the same effect.
+     - Not addressed in this landing; it belongs to the pair's two-tone record.
+     - Two-tone record of ``mixer_iq`` at tt.
+     - no: the pair's two-tone is not built (``iq_two_tone`` in ``signoff/pending``)
+   * - R41
+     - low
+     - ``crossings.toml`` had no corner at slow process, low supply and high temperature.
+     - ``ss_hot_lv`` (ss, 1.71 V, 85 C, resistors and capacitors high) in ``crossings.toml`` and in ``crossings_iq.toml``, the pair's crossings.
+     - ``make lodiv-crossings``, ``make iq-crossings``.
+     - yes: ``lodiv`` divides there at 1.64 and 5.04 GHz, but its lines stop 0.53 V short of VDD at 5.04 GHz; the pair converts at 14.55 dB on its worse path at 4.84 GHz (schematic lodiv, extracted gm and quad)
+   * - Q2
+     - medium
+     - With one IBIF output, two IF amplifiers would split it and each run at half current.
+     - ``iqbias`` gives the second IF amplifier its own seven-unit mirror from PB; ``mixer`` and ``bias`` are unchanged.
+     - Rows ``iq_ifamp_current_i`` and ``iq_ifamp_current_q``: each tail current over a ``mixer``'s in the same deck, within 10 %.
+     - yes: 1.000 and 1.000 at tt, ss_cold and ff_hot (``iq_s11``)
+   * - Q3
+     - medium
+     - A fixed gate offset either overlaps the 25 % phases or lifts the gate peak past VDD + 0.1 V at ss_cold.
+     - Each phase's bias net sits a replica switch's Vgs above VQCH less a shift current through 20 kohm, the shift current taken from a res_high_po on VDD, so the level follows the driver's supply and the threshold. Rows on the overlap above threshold and the gate peak at every corner.
+     - Rows ``iq_overlap`` (at most 3 %) and ``iq_gate_peak`` (at most VDD + 0.1 V) on ``iq_gain``; ``make iq-crossings``.
+     - yes: overlap 1.78, 0 and 2.55 % and gate peak 0.27 to 0.34 V under VDD at tt, ss_cold and ff_hot; 0 to 2.43 % at the five crossings (``iq_gain``, extracted gm and quad)
+   * - Q5
+     - high
+     - The pair's rows and the model's fault add about 80 CPU-minutes to a 128-minute CI run.
+     - The hold peak, the IF pair currents and S11 share one deck (``iq_s11``); power in HL comes from ``iq_gain``, and HG power alone takes a short run at tt; the pair's benches run at a 4 ps step; each iip2 sample starts its LO run at a coarse step and fits with device bypass.
+     - ``.ci/run`` on a clean clone, with wall and CPU time and the CPU time of each new bench in the README.
+     - CITIME_Q5
    * - D2
      - medium
      - Once the quad's bias settled quickly, the IF amplifier's input coupling (3 pF into 50 kohm to an 8 kohm VCM) still moved the IM3 products by up to 0.45 dB between windows opening at 0.4 and 1.0 us (ss_cold, -25 dBm, schematic).

@@ -2,6 +2,10 @@
 
 ophpdmixer is a wideband double-balanced down-conversion mixer for SKY130. It takes 0.8 to 2.5 GHz RF to a 20 MHz IF, from a 1.71 to 1.89 V supply over -40 to 85 C. Its input stage is a capacitive cross-coupled common-gate transconductor with an NMOS post-distortion differential pair at its drains, whose tail LIN_EN turns on (high-linearity mode, HL) or off (high-gain mode, HG). The specification asks for an IIP3 of at least -2 dBm at every corner in HL, and for at least 4 dB of IIP3 improvement from LIN_EN.
 
+The IP has two tops built from the same cells:
+
+- `mixer`, the single mixer with its LO buffer, on which every row of the specification is judged;
+- `mixer_iq`, a quadrature pair sharing one LO divider: one transconductor drives an I quad and a Q quad, each with its own IF amplifier, and `lodiv` makes four 25 % phases from an LO at twice the LO frequency.
 Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas on every device. The core, `gm` and `quad`, is drawn in Magic by one script each and simulated extracted; the other blocks carry estimated wire loads.
 
 ```
@@ -44,9 +48,38 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 | LO_HOLD | input | 0 in operation; 1 holds the LOP switches on and the LON switches off and stops the LO buffer's drive to the quad, so the LO may keep running |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
+## Quadrature pair
+
+```
+ RFP/RFN -> lt, gm (as in mixer) -> DP/DN -+-> quad I (PH0, PH180)  -> XIP/XIN -> ifamp -> IFIP/IFIN
+                                            +-> quad Q (PH90, PH270) -> XQP/XQN -> ifamp -> IFQP/IFQN
+ LO2P/LO2N (2 x f_LO) -> lodiv: AC-coupled clock pairs, two current-mode latches,
+                         level converters, 25 % NAND gates and drivers -> PH0 ... PH270
+ bias (as in mixer) and iqbias: the second IF amplifier's current, and the four quad
+                         gate levels a quarter of the coupled swing below the switch threshold
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| mixer_iq | `cells/mixer_iq.spice` | top level of the pair and the wire loads between blocks |
+| lodiv | `cells/lodiv.spice` | clock coupling, divide-by-2 from two current-mode latches, level converters, 25 % gates, drivers and the hold input |
+| iqbias | `cells/iqbias.spice` | second IBIF mirror, supply-tracking shift current, one replica level for each of the four phases, LO_HOLD drive of the four nets |
+
+`mixer_iq` uses `lt`, `gm`, `quad`, `ifamp`, `bias` and `startup` unchanged. Its ports:
+
+| Port | Direction | Description |
+|---|---|---|
+| RFP, RFN | input | RF, differential, DC path to VSS through `lt` |
+| LO2P, LO2N | input | LO at twice f_LO (1.64 to 5.04 GHz), 0 dBm differential, AC-coupled inside |
+| IFIP, IFIN | output | I at IF, into 1 kohm and 2 pF per side |
+| IFQP, IFQN | output | Q at IF, same load; Q lags I by 90 degrees for RF below the LO |
+| LIN_EN | input | 1 for HL, 0 for HG |
+| LO_HOLD | input | 0 in operation; 1 holds the I quad's phase-0 switches on and the other six off and stops the divider's drivers |
+| VDD, VSS | supply | 1.71 to 1.89 V |
+
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes, with the model's stage breakdown, the IIP2 of each mismatch sample, the noise estimate, the plots and the layout. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). Transistor figures come from `signoff run` on the three configurations in `signoff/` (CI); in `mixer.toml` the drawn cells gm and quad are extracted (capacitance only) and the other blocks are schematic. The command bench `model` runs the model and, beside it, the transistor two-tone (HL at every corner, HG at tt where its improvement row is judged) and `conv_gain`'s deck on the same netlist; `iip2` runs the model on each mismatch sample and reads the sample's own IF offset and LO duty.
+The datasheet, `doc/datasheet.md`, gives every row of the single mixer at every corner in both modes, with the model's stage breakdown, the IIP2 of each mismatch sample, the noise estimate, the plots and the layout. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). Transistor figures of the single mixer come from `signoff run` on `mixer.toml`, `gm.toml` and `quad.toml` (CI); in `mixer.toml` the drawn cells gm and quad are extracted (capacitance only) and the other blocks are schematic. The command bench `model` runs the model and, beside it, the transistor two-tone (HL at every corner, HG at tt where its improvement row is judged) and `conv_gain`'s deck on the same netlist; `iip2` runs the model on each mismatch sample and reads the sample's own IF offset and LO duty.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
@@ -68,6 +101,26 @@ The datasheet, `doc/datasheet.md`, gives every row at every corner in both modes
 The other rows (start-up with its swing and master-current floor, stability, switch overdrive, main current, IF amplifier headroom, the quad gates in hold with the LO running, LO duty over mismatch, and the rows of `gm.toml` and `quad.toml`) are met at every corner and listed in the datasheet.
 
 LIN_EN now biases an NMOS differential pair on the Gm stage's drains, each gate driven from its own drain, whose IM3 is set against the Gm stage's and the back end's. The model gives 7.71 dB of improvement at tt, and the transistor two-tone 4.69 dB at -20 dBm a tone, so both improvement rows are met. The transistor figure depends on the level: the aux is not small-signal at -20 dBm, its null moves with the tone level, and at -25 dBm the improvement reads 3.43 dB. Near the aux's null the model keeps less residual IM3 than the transistors, so at tt the model's HL IIP3 reads 3.64 dB above the two-tone and misses the 1.5 dB agreement row. Both stand in `signoff/pending` (`iip3_error` and `two_tone_level`), with the model's null, which is not within 10 % of the transistors' (`aux_null`), and `main_current` at one crossing (`crossings`); `doc/attempts/iip3_tran_gain_4.md` records the fourth design. The IF amplifier meets its own gain and offset rows. `signoff run` on `mixer.toml` therefore ends SIGNOFF OPEN, and `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing; the IIP2 stretch row is now met and the noise figure's is not. The project's review table is `doc/design_review.rst`.
+
+### Quadrature pair
+
+`signoff/mixer_iq.toml` judges `mixer_iq` with gm and quad extracted and `lodiv`, `iqbias` and the other blocks schematic. Its two locked rows are the I path's conversion gain at tt and the worse path's at every corner; the rest are the pair's own rows. The figures below come from `signoff sim` runs of each bench on the commit that brought in the divider's third cut; `doc/design_notes.md` (Quadrature pair) gives the budget, the settling, the crossings and the divider's own figures, and the datasheet does not cover the pair yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Conversion gain, I path, HL | at least 10 dB | 16.46 | | | `iq_gain` |
+| Conversion gain, worse path, HL | at least 10 dB | 16.46 | 16.44 | 16.25 | `iq_gain` |
+| Gain error, Q over I | at most 0.2 dB | 0.0003 | 0.0002 | 0.001 | `iq_gain` |
+| Phase error, Q lagging I by 90 degrees | within 1 degree | -0.007 | +0.009 | -0.000 | `iq_gain` |
+| S11, 0.8 to 2.5 GHz, I quad held | at most -8 dB | -10.34 | -9.58 | -11.16 | `iq_s11` |
+| Divider after a supply ramp, 1.64 / 5.04 GHz in | 2 | 2 / 2 | 2 / 2 | 2 / 2 | `lodiv` |
+| Quad gate peak over VDD | at most 0.1 V | -0.27 | -0.29 | -0.34 | `iq_gain` |
+| Overlap of adjacent phases above threshold | at most 3 % of the period | 1.78 | 0 | 2.55 | `iq_gain` |
+| IF pair current over the single mixer's, I / Q | 0.9 to 1.1 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 | `iq_s11` |
+| Supply power, HL / HG | at most 30 mW | 27.5 / 27.4 | | | `iq_gain`, `iq_power` |
+| Quad gate peak in hold, LO running | at most 1.99 V | | | 1.85 | `iq_s11` |
+
+Every row is met. The nominal gain and phase errors are small because the two paths are identical in the schematic; the phase error over mismatch, the pair's two-tone rows and its own aux setting are not built yet and stand in `signoff/pending` (`iq_phase_mismatch`, `iq_two_tone`). With both quads running, c1 is 3.24 at tt against the single mixer's 2.59, so the single mixer's aux bias is not the pair's. The divider's pulses are 31.5 % wide at VDD/2 at 5.04 GHz at tt and its lines stop short of VDD at the slow corners; the gate levels of `iqbias` keep the overlap under its row, with 0.45 % to spare at ff_hot.
 
 ## Running it
 
@@ -96,6 +149,13 @@ Records and design runs that CI does not make:
 | `make crossings-two-tone` | the two-tone in both modes at the four crossings |
 | `signoff sim signoff/mixer.toml quad_two_tone --corner tt` | the quad and IF amplifier driven from a stand-in for the Gm stage |
 | `signoff sim signoff/mixer.toml lobuf --corner tt` | the LO buffer alone |
+| `make iq-gain` | `iq_gain` at the three corners, into `build/records/iq_gain` |
+| `make iq-settle` | each path's gain and phase, the gate means and the IF inputs over successive IF periods from 0 to 700 ns, three corners |
+| `make iq-if-corner` | `iq_gain` at a 2 MHz IF, one 500 ns period as the window, three corners |
+| `make iq-crossings`, `make lodiv-crossings` | `iq_gain` and `lodiv` at the five crossings of `signoff/design/crossings_iq.toml` |
+| `make lodiv-samples` | `lodiv` over the 20 mismatch samples at tt |
+| `signoff sim signoff/mixer_iq.toml iq_budget --corner tt` | the pair with each block on its own supply, for the current budget |
+| `signoff sim signoff/mixer_iq.toml iqbias_op --corner tt` | the four gate levels of `iqbias` against the switch threshold |
 | `signoff sim signoff/design/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high` | a bench at the crossings of the supply, temperature and passive ranges |
 
 Every simulation target draws the layout first, so each works on a fresh clone. `make model` exits with an error even when every run finishes, because `signoff sim` judges the unmet `iip3_error` row at tt and reports `iip3_tran_gain` as not measured at ss_cold and ff_hot, where the bench runs no HG two-tone (`make two-tone` records both modes there).

@@ -2,6 +2,132 @@
 
 These notes keep what we measured while designing, each design failure with its cause and fix, and the runs that made every figure. Each figure says whether it comes from the schematic, from the extracted layout of gm and quad, or from the model. The sections on the landed circuit describe the first schematic and are kept as they were measured.
 
+## Quadrature pair
+
+`mixer_iq` puts a second quad and a second IF amplifier on the drains of the same `gm`, and drives the two quads from `lodiv` with four 25 % phases. `mixer` and its cells are unchanged, so its rows and those of `gm.toml` and `quad.toml` are the ones of the fourth design. Unless a run says otherwise, the figures below come from `signoff sim signoff/mixer_iq.toml BENCH` with gm and quad extracted and the other blocks schematic.
+
+### Budget as measured
+
+Run: `signoff sim signoff/mixer_iq.toml iq_budget --corner tt,ss_cold,ff_hot`. The deck wires the cells as `mixer_iq` does with each block on its own supply source, HL, RF at -30 dBm, and averages each current over 400 to 450 ns.
+
+| Block, mA | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm (main pair, replicas and aux) | 2.50 | 1.58 | 4.01 |
+| ifamp, I path | 2.96 | 1.80 | 4.71 |
+| ifamp, Q path | 2.96 | 1.80 | 4.71 |
+| lodiv at 4.84 GHz | 6.33 | 5.22 | 7.45 |
+| bias, iqbias and startup | 0.53 | 0.37 | 0.76 |
+| Total | 15.29 | 10.77 | 21.64 |
+
+- At tt that is 27.5 mW in HL (`iq_gain`) and 27.4 mW in HG (`iq_power`), under the pair's 30 mW. At ff_hot the pair draws 40.9 mW, and no row is set there.
+- `lodiv` takes 6.3 mA against the 5 to 6 mA that the plan gave it, most of it in its drivers and the class-A first stages of its level converters.
+- Each IF amplifier has its own seven-unit IBIF mirror (the second one in `iqbias`, from the same PB), so each pair runs at the single mixer's current. `iq_s11` reads the ratio of each tail current to that of a `mixer` in the same deck as 1.000 at every corner.
+
+### Gain, phase and c1 with both quads running
+
+Run: `signoff sim signoff/mixer_iq.toml iq_gain --corner tt,ss_cold,ff_hot`, HL, RF 2.4 GHz at -30 dBm, LO 2.42 GHz from a 4.84 GHz input, window 400 to 450 ns.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain, I / Q (dB) | 16.46 / 16.46 | 16.44 / 16.44 | 16.25 / 16.25 |
+| Gain error (dB) | 0.0003 | 0.0002 | 0.001 |
+| Phase of Q against I (deg) | -90.007 | -89.991 | -90.000 |
+| c1 | 3.24 at -25.4 deg | 3.03 at -29.0 deg | 3.46 at -21.5 deg |
+| Switch threshold, VQCH + Vth (V) | 0.946 | 0.993 | 0.911 |
+| Gate above threshold, each phase (% of the period) | 26.7 | 24.0 | 27.5 |
+| Overlap of adjacent phases above threshold (% of the period) | 1.78 | 0 | 2.55 |
+| Gate peak (V) | 1.53 | 1.42 | 1.55 |
+| Supply power, HL (mW) | 27.5 | 18.4 | 40.9 |
+
+- Each path's gain is about 1.7 dB above `mixer`'s conversion gain (14.77 dB at tt). A 25 % quad with hold gives 2 sqrt 2 / pi of the drain swing where the 50 % quad gives 2/pi, and c1 rises from the single mixer's 2.59 (model, `phasors`) to 3.24 at tt, as the review of the plan expected (Q1). The aux, whose gate follows its own drain, then sees about 25 % more swing than in `mixer`. Its setting for the pair belongs to the pair's linearity work and is not made here.
+- The nominal gain and phase errors are far inside the 0.2 dB and 1 degree rows, because the two paths and the four lines are identical in the schematic. Mismatch is not part of these runs.
+- With the quad Q wired to PH270 and PH90 the other way round (a copy of `mixer_iq`, tt), the phase of Q against I read +89.99 degrees and `phase_err_deg` 179.99, so the phase row fails on a reversed quadrature.
+- The overlap above threshold reads 2.55 % at ff_hot against its 3 % row. Its cause is the width of the divider's pulses, 31.5 % of the period at VDD/2 at 5.04 GHz (below), and not the gate level, which sits 40 to 60 mV below the no-overlap bound.
+
+### Gate level of the 25 % phases
+
+A 25 % pulse of swing Vs, AC-coupled onto a gate, sits between VGQ - Vs/4 and VGQ + 3 Vs/4, and two adjacent phases cross at VGQ + Vs/4. So the phases conduct apart only if VGQ is at most VQCH + Vth - Vs/4, a quarter of the swing below the level that the single mixer's replicas give. `iqbias` builds one level a phase: a replica switch finger on VQCH carries 4 uA from PB, and a shift current sunk through 20 kohm below it moves the net down. The shift current comes from a 105 kohm res_high_po on VDD, mirrored in and out, so the shift follows the driver's supply as Vs does, and the replica keeps its own 4 uA because the shift current is brought in by a PMOS mirror as well.
+
+Run: `signoff sim signoff/mixer_iq.toml iqbias_op --corner tt,ss_cold,ff_hot` (bias, startup and iqbias alone, operating point), taking Vs as 0.94 VDD, the coupled swing of the single mixer's gates.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VQCH + Vth (V) | 0.945 | 0.992 | 0.911 |
+| No-overlap bound, VQCH + Vth - 0.235 VDD (V) | 0.522 | 0.590 | 0.466 |
+| Level from iqbias (V) | 0.466 | 0.528 | 0.424 |
+
+The first level had one replica with the shift current drawn out of it, so the replica's share fell to 1.8 uA at ss_cold and its Vgs moved with the shift. The shift current is now fed in by its own PMOS mirror. A single level shared by the four nets through pass switches would have settled through 40 kohm and 5 pF, so each phase has its own replica and shift resistor, as each phase of the single mixer has its own replica.
+
+In hold, the enable switch of each replica opens, VGQIA is pulled to VDD and the other three nets to VSS, so the I quad's phase-0 switches are on and the other six off (`iq_s11`: 0.90 V of overdrive on and at most -0.76 V off at tt), and the divider's drivers hold their lines low.
+
+### Settling after the LO starts
+
+Run: `signoff sim signoff/mixer_iq.toml iq_settle --corner tt,ss_cold` (`make iq-settle` adds ff_hot), gain and phase over successive 50 ns IF periods from 0 to 700 ns.
+
+| Window (ns) | tt: gain I (dB), phase (deg) | ss_cold: gain I (dB), phase (deg) |
+|---|---|---|
+| 50 to 100 | 16.270, -90.199 | 16.315, -89.812 |
+| 150 to 200 | 16.433, -90.087 | 16.406, -89.915 |
+| 250 to 300 | 16.460, -90.032 | 16.434, -89.965 |
+| 350 to 400 | 16.463, -90.012 | 16.442, -89.986 |
+| 400 to 450, the bench's window | 16.463, -90.007 | 16.443, -89.991 |
+| 650 to 700 | 16.460, -90.000 | 16.440, -90.000 |
+
+- From 400 ns both paths' gains are within 0.003 dB of their value at 650 ns and the phase within 0.01 degrees, at both corners, so `iq_gain` opens its window there, as `conv_gain` does.
+- The slowest nets are the quad gates' means and the gate level nets behind them. Over the first 50 ns a phase-0 gate's mean sits 0.16 V (ss_cold) and 0.18 V (tt) above where it ends, and it reads 0.531 V at 400 to 450 ns against 0.529 V at 650 to 700 ns at ss_cold, 0.468 against 0.467 V at tt. The channel moves by under 1 mV over the same time and the IF amplifiers' inputs by 0.4 mV.
+
+### Gain at 2 MHz
+
+Run: `make iq-if-corner` at tt (`iq_gain` with RF at 2.418 GHz, one 500 ns IF period from 400 ns).
+
+At tt the I path reads 14.25 dB at a 2 MHz IF against 16.46 dB at 20 MHz, and the phase error 0.14 degrees. The 2 MHz point lies on the IF amplifier's input coupling, whose corner was moved up to about 2 MHz to settle the single mixer's benches (design review, D2), so it reads 2.2 dB low. The hold capacitance does not cut 20 MHz. The plan asks the 20 MHz gain within 1 dB of the 2 MHz gain, and the pair misses that by 1.2 dB for a cause in `ifamp`, which both tops share and which was not changed here.
+
+### LO divider
+
+`lodiv` drives the clock pairs of two current-mode latches straight from the LO pins, through 200 fF each, with the clock level set at 0.65 VDD by a res_high_po divider. Each latch has 1 kohm loads and a tail of (VDD - Vgs) over a res_high_po of the same type, so its swing tracks its loads and stays near 0.65 V at every corner. The Q latch is clocked on the other phase, so Q follows I half a 2 x LO period later. Each latch output goes through an AC-coupled self-biased converter to CMOS, with weak cross-coupled keepers between complementary converters. Each phase is a NAND2 of one I and one Q signal and an inverter, so each pulse starts on an edge of one latch and ends on an edge of the other, then a NAND with RUN and a 6/20 um driver. Every latch output drives one input of the other latch and one converter, and every converter drives one upper and one lower gate input, so the four lines are loaded alike and the quadrature comes from symmetry.
+
+Run: `signoff sim signoff/mixer_iq.toml lodiv --corner tt,ss_cold,ff_hot` and `make lodiv-crossings`, schematic lodiv, each copy loaded by two extracted quads, from a supply ramp, window from 21 ns. Each pair is 1.64 / 5.04 GHz. Duty and overlap are read at VDD/2 on the lines.
+
+| Corner | div | Phase error (deg) | Duty (%) | Overlap (%) | Line short of the rail (V) | Current at 4.84 GHz (mA) |
+|---|---|---|---|---|---|---|
+| tt | 2 / 2 | -0.03 / -0.12 | 28.2 / 31.5 | 3.2 / 6.5 | 0 / 0 | 5.86 |
+| ss_cold | 2 / 2 | -0.06 / -0.44 | 29.1 / 27.3 | 4.1 / 2.2 | 0 / 0.18 | 4.83 |
+| ff_hot | 2 / 2 | -0.01 / -0.13 | 27.8 / 31.4 | 2.8 / 6.5 | 0 / 0 | 6.93 |
+| ss_cold_hv | 2 / 2 | -0.05 / -0.12 | 28.9 / 33.0 | 3.9 / 8.0 | 0 / 0 | 6.08 |
+| ff_hot_lv | 2 / 2 | -0.02 / -0.13 | 27.9 / 30.5 | 2.9 / 5.5 | 0 / 0 | 5.83 |
+| ss_rc_low | 2 / 2 | -0.04 / -0.55 | 29.1 / 22.1 | 4.1 / 0 | 0 / 0.34 | 4.78 |
+| ff_rc_high | 2 / 2 | -0.02 / -0.13 | 27.7 / 31.4 | 2.7 / 6.4 | 0 / 0 | 6.71 |
+| ss_hot_lv | 2 / 2 | -0.06 / -0.51 | 28.0 / 16.8 | 3.0 / 0 | 0 / 0.53 | 4.57 |
+
+- It divides at both ends of the range at every corner and crossing.
+- The pulses are too wide at tt and the fast corners (31 to 33 % at 5.04 GHz), mostly in the NAND2, whose single PMOS ends each pulse about 15 ps later than its stack starts it, and in the driver (13 ps). At the slow corners the same chain narrows them, and at 5.04 GHz the lines stop 0.18 to 0.53 V short of VDD. One NAND size cannot serve both, so the pulse needs a gate that starts and ends it through the same kind of edge. At the quad gates the level of `iqbias` cuts the conducting window down to 24 to 27.5 % at the three corners, and the pair still converts at every crossing (below).
+- The current at 4.84 GHz is 5.9 mA in this bench and 6.3 mA inside the pair, where each line carries 30 fF more of route.
+- The 1 ps delay-mismatch split (0.5 ps each for the clock coupling, the latches, the converters with the gates, and the drivers) is written down, but the sizes have not been checked against it and no mismatch run has been made.
+
+`iq_gain` at the five crossings (`make iq-crossings`):
+
+| Crossing | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | ss_hot_lv |
+|---|---|---|---|---|---|
+| Worse path's gain (dB) | 16.41 | 16.20 | 16.86 | 16.33 | 14.55 |
+| Phase error (deg) | -0.005 | -0.006 | 0.002 | -0.004 | 0.017 |
+| Overlap above threshold (%) | 2.43 | 1.74 | 0 | 2.18 | 0 |
+| Gate peak (V) | 1.62 | 1.45 | 1.40 | 1.55 | 1.24 |
+
+At ss_hot_lv the lines reach only 1.19 V at 5.04 GHz in the divider's own bench, and at 4.84 GHz inside the pair each phase conducts for 19.6 to 20 % of the period. The gain there is 1.9 dB under the other corners and still 4.6 dB above its row.
+
+### Design failures
+
+- Static CMOS latches were tried first. Pseudo-differential clocked-inverter latches with clocked keepers settled with I = IB high and Q = QB low, because the two halves are written independently and a common-mode state passes through both latches as a non-inverting loop. An NMOS-write latch with cross-coupled inverters rejected the common mode but took about 120 ps for its rising edge at tt, more than the 99 ps half period at 5.04 GHz. The current-mode latch replaced both.
+- The first current-mode cut clocked the latches from self-biased input inverters, whose trip (0.8 V) left the tails at 0.04 to 0.12 V at ss_cold. The latch swing fell to 0.4 V and the converters lost the pulse at 5.04 GHz at the three slow corners. The clock pairs are now driven from the pins at 0.65 VDD and the tail tracks the load resistor.
+- The first drivers (14/45 um after a 9/21 um taper, copied from `lobuf`) drew 4.9 mA of the divider's 7.5 mA, and the pair read 30.4 mW at tt against its 30 mW row, with 5.7 % overlap at the gates. Drivers of 6/20 um after a 4/8 um taper still reach the rail at tt and the fast corners.
+- At ss_rc_low the second cut's converters (3/7.5 um) left the lines low at 5.04 GHz, because both complementary outputs were short at VDD/2 at once. First stages of 4/10 um with a second keeper on their outputs brought it back.
+- A NOR2 phase gate left its output at 1.36 V peak at tt through its series pull-up. A 5 um NAND2 PMOS gave 24 % at tt but stopped every line at ss_cold.
+- The first `iq_settle` and `iq_gain` decks read a vector of the operating point after the transient and a .param that `.control` cannot see, and lost 11 minutes of simulation each. The threshold is now read as `op1.vth_ref`, and parameters reach the control block through `.csparam`.
+
+### Time step and cost
+
+`iq_gain` at tt read the same gains within 0.002 dB, the same phase within 0.0001 degrees and the same overlap within 0.02 % at a 4 ps and a 2 ps maximum step, in 4.3 against 7.0 CPU-minutes, so it runs at 4 ps as the single mixer's benches do.
+
 ## Fourth linearisation design
 
 ### Phasors of the landed circuit
