@@ -7,8 +7,8 @@
 .subckt lodiv_latch D DB Q QB CK CKB BIAS VDD VSS
 
 * loads
-XRQ VDD Q VSS sky130_fd_pr__res_high_po w=1 l=3 $ about 1 kohm, 0.6 to 0.7 V of swing over the corners
-XRQB VDD QB VSS sky130_fd_pr__res_high_po w=1 l=3 $ about 1 kohm, 0.6 to 0.7 V of swing over the corners
+XRQ VDD Q VSS sky130_fd_pr__res_high_po w=1.41 l=4.67 $ 1.35 kohm, 0.6 to 0.7 V of swing over the corners
+XRQB VDD QB VSS sky130_fd_pr__res_high_po w=1.41 l=4.67 $ 1.35 kohm, 0.6 to 0.7 V of swing over the corners
 
 * input and regeneration pairs
 XND QB D SD VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ as wide as the regeneration pair

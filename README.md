@@ -162,18 +162,22 @@ Every simulation target draws the layout first, so each works on a fresh clone. 
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, passed on the commit that brought in the fourth linearisation design: SIGNOFF PASS on `gm.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` (its one failing row, `iip3_error`, stands in `signoff/pending`), and the three planted faults of `mixer.toml` and the one of `quad.toml` caught. It took 19.5 minutes of wall time and 119 CPU-minutes (7052 s user, 59 s system), with `mixer.toml` at 864 s for its rows and 116 s for its faults and `quad.toml` at 85 s and 92 s. On 2 cores that CPU time would take about 60 minutes, inside CI's 120 (an estimate; no 2-core run was made). The commits after it changed only documents and comments, until the iip2 bench's CPU time was cut by 45 to 50 % a sample timed alone, 38 % over a loaded 20-sample run (design notes, CI time); no timed CI run has been made since.
+`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, passed on the commit that brought in the divider's third cut (`d4cab27`): SIGNOFF PASS on `gm.toml`, `mixer_iq.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` (its one failing row, `iip3_error`, stands in `signoff/pending`), and the four planted faults of `mixer.toml`, the one of `mixer_iq.toml` and the one of `quad.toml` caught. It took 22.1 minutes of wall time and 116 CPU-minutes (6884 s user, 57 s system). `mixer.toml` took 588 s for its rows and 292 s for its faults, `mixer_iq.toml` 241 s and 28 s, and `quad.toml` 82 s and 80 s. On 2 cores that CPU time would take about 58 minutes, inside CI's 120 (an estimate; no 2-core run was made). CI_FINAL_RUN
 
-Wall time of each run inside that CI run, from the times of the files each run left in `build/signoff`. Up to 15 ngspice runs shared the 8 cores while the model and iip2 jobs overlapped.
+Wall time of each run inside that CI run, from the times of the files each run left in `build/signoff`. The configurations run one after another; within `mixer.toml` up to 15 ngspice runs shared the 8 cores while the model and iip2 jobs overlapped.
 
 | Bench | Wall time a run in CI | Runs in CI |
 |---|---|---|
-| model (its fits, .ac, .noise and LO runs, and the two-tone and conv_gain transients it starts beside them: four ngspice runs at tt, three elsewhere) | 8.8 to 9.1 min | 3 |
-| iip2 (one mismatch sample) | 2.2 to 4.9 min | 20 |
-| conv_gain | 4.3 to 4.6 min | 3 in `mixer.toml`, 3 in `quad.toml` and 3 more for its fault |
-| power | 3.3 min | 1 |
-| startup | 1.1 to 1.2 min | 3, and 3 more for each of two faults |
-| hold, ifamp_op | 0.3 to 0.4 min | 1 and 3 |
+| model (its fits, .ac, .noise and LO runs, and the two-tone and conv_gain transients it starts beside them: four ngspice runs at tt, three elsewhere) | 6.9 to 7.3 min | 3, and 1 more at tt for the fault `aux_gates_crossed` (4.9 min) |
+| iip2 (one mismatch sample) | 1.1 to 2.7 min | 20 |
+| conv_gain | 3.3 to 3.5 min | 3 in `mixer.toml`, 3 in `quad.toml` and 3 more for its fault |
+| power | 2.5 min | 1 |
+| startup | 0.7 to 0.8 min | 3, and 3 more for each of two faults |
+| hold, ifamp_op | 0.2 min | 1 and 3 |
 | s11, stability | under 0.1 min | 3 each, and s11 3 more for a fault |
+| iq_gain | 3.9 to 4.0 min | 3 |
+| iq_power | 3.1 min | 1 |
+| iq_s11 | 1.4 to 1.5 min | 3 |
+| lodiv | 0.5 min | 3, and 3 more for its fault |
 
-Every bench's time limit is at least three times its wall time in that run: the model's 30 minutes against 9.1, the others' 30 minutes against at most 4.9. The earlier CI runs of the third design on this machine took 27.6 and 30.4 minutes and 165 and 177 CPU-minutes; this machine ran faster in this session (a two-tone run alone took about 3.5 minutes of wall time against about 6 before), so the two sets of figures do not compare bench by bench. `doc/design_notes.md` (section CI time) gives what moved in the earlier work.
+Every bench's time limit is at least four times its wall time in that run: the model's 30 minutes against 7.3, the others' 30 minutes against at most 4.0. Against the fourth design's run (19.5 minutes, 119 CPU-minutes) the quadrature pair's rows and its fault added about 4.5 minutes of wall time, and the model's fault about 3 minutes; the iip2 samples, which now start their LO run at a coarse step and fit with device bypass (design notes, Cost of an iip2 sample), gave back most of the CPU time. The pair's two-tone in both modes at tt (about 16 CPU-minutes) and a 20-sample divider run (about 10) would bring the run to about 142 CPU-minutes, within the 170 aimed at.

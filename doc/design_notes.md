@@ -84,20 +84,20 @@ At tt the I path reads 14.25 dB at a 2 MHz IF against 16.46 dB at 20 MHz, and th
 
 ### LO divider
 
-`lodiv` drives the clock pairs of two current-mode latches straight from the LO pins, through 200 fF each, with the clock level set at 0.65 VDD by a res_high_po divider. Each latch has 1 kohm loads and a tail of (VDD - Vgs) over a res_high_po of the same type, so its swing tracks its loads and stays near 0.65 V at every corner. The Q latch is clocked on the other phase, so Q follows I half a 2 x LO period later. Each latch output goes through an AC-coupled self-biased converter to CMOS, with weak cross-coupled keepers between complementary converters. Each phase is a NAND2 of one I and one Q signal and an inverter, so each pulse starts on an edge of one latch and ends on an edge of the other, then a NAND with RUN and a 6/20 um driver. Every latch output drives one input of the other latch and one converter, and every converter drives one upper and one lower gate input, so the four lines are loaded alike and the quadrature comes from symmetry.
+`lodiv` drives the clock pairs of two current-mode latches straight from the LO pins, through 200 fF each, with the clock level set at 0.65 VDD by a res_high_po divider. Each latch has 1.35 kohm loads and a tail of (VDD - Vgs) over a res_high_po of the same type, so its swing tracks its loads and stays near 0.65 V at every corner. The Q latch is clocked on the other phase, so Q follows I half a 2 x LO period later. Each latch output goes through an AC-coupled self-biased converter to CMOS, with weak cross-coupled keepers between complementary converters. Each phase is a NAND2 of one I and one Q signal and an inverter, so each pulse starts on an edge of one latch and ends on an edge of the other, then a NAND with RUN and a 6/20 um driver. Every latch output drives one input of the other latch and one converter, and every converter drives one upper and one lower gate input, so the four lines are loaded alike and the quadrature comes from symmetry.
 
 Run: `signoff sim signoff/mixer_iq.toml lodiv --corner tt,ss_cold,ff_hot` and `make lodiv-crossings`, schematic lodiv, each copy loaded by two extracted quads, from a supply ramp, window from 21 ns. Each pair is 1.64 / 5.04 GHz. Duty and overlap are read at VDD/2 on the lines.
 
 | Corner | div | Phase error (deg) | Duty (%) | Overlap (%) | Line short of the rail (V) | Current at 4.84 GHz (mA) |
 |---|---|---|---|---|---|---|
 | tt | 2 / 2 | -0.03 / -0.12 | 28.2 / 31.5 | 3.2 / 6.5 | 0 / 0 | 5.86 |
-| ss_cold | 2 / 2 | -0.06 / -0.44 | 29.1 / 27.3 | 4.1 / 2.2 | 0 / 0.18 | 4.83 |
+| ss_cold | 2 / 2 | -0.06 / -0.44 | 29.1 / 27.2 | 4.1 / 2.1 | 0 / 0.18 | 4.83 |
 | ff_hot | 2 / 2 | -0.01 / -0.13 | 27.8 / 31.4 | 2.8 / 6.5 | 0 / 0 | 6.93 |
 | ss_cold_hv | 2 / 2 | -0.05 / -0.12 | 28.9 / 33.0 | 3.9 / 8.0 | 0 / 0 | 6.08 |
 | ff_hot_lv | 2 / 2 | -0.02 / -0.13 | 27.9 / 30.5 | 2.9 / 5.5 | 0 / 0 | 5.83 |
-| ss_rc_low | 2 / 2 | -0.04 / -0.55 | 29.1 / 22.1 | 4.1 / 0 | 0 / 0.34 | 4.78 |
-| ff_rc_high | 2 / 2 | -0.02 / -0.13 | 27.7 / 31.4 | 2.7 / 6.4 | 0 / 0 | 6.71 |
-| ss_hot_lv | 2 / 2 | -0.06 / -0.51 | 28.0 / 16.8 | 3.0 / 0 | 0 / 0.53 | 4.57 |
+| ss_rc_low | 2 / 2 | -0.04 / -0.57 | 29.1 / 21.8 | 4.1 / 0 | 0 / 0.35 | 4.77 |
+| ff_rc_high | 2 / 2 | -0.02 / -0.13 | 27.6 / 31.4 | 2.6 / 6.4 | 0 / 0 | 6.71 |
+| ss_hot_lv | 2 / 2 | -0.06 / -0.51 | 28.0 / 16.8 | 3.1 / 0 | 0 / 0.53 | 4.57 |
 
 - It divides at both ends of the range at every corner and crossing.
 - The pulses are too wide at tt and the fast corners (31 to 33 % at 5.04 GHz), mostly in the NAND2, whose single PMOS ends each pulse about 15 ps later than its stack starts it, and in the driver (13 ps). At the slow corners the same chain narrows them, and at 5.04 GHz the lines stop 0.18 to 0.53 V short of VDD. One NAND size cannot serve both, so the pulse needs a gate that starts and ends it through the same kind of edge. At the quad gates the level of `iqbias` cuts the conducting window down to 24 to 27.5 % at the three corners, and the pair still converts at every crossing (below).
@@ -121,6 +121,7 @@ At ss_hot_lv the lines reach only 1.19 V at 5.04 GHz in the divider's own bench,
 - The first current-mode cut clocked the latches from self-biased input inverters, whose trip (0.8 V) left the tails at 0.04 to 0.12 V at ss_cold. The latch swing fell to 0.4 V and the converters lost the pulse at 5.04 GHz at the three slow corners. The clock pairs are now driven from the pins at 0.65 VDD and the tail tracks the load resistor.
 - The first drivers (14/45 um after a 9/21 um taper, copied from `lobuf`) drew 4.9 mA of the divider's 7.5 mA, and the pair read 30.4 mW at tt against its 30 mW row, with 5.7 % overlap at the gates. Drivers of 6/20 um after a 4/8 um taper still reach the rail at tt and the fast corners.
 - At ss_rc_low the second cut's converters (3/7.5 um) left the lines low at 5.04 GHz, because both complementary outputs were short at VDD/2 at once. First stages of 4/10 um with a second keeper on their outputs brought it back.
+- The latch loads were first 1 um wide, a width in which res_high_po is not drawn. They are now 1.41 um by 4.67 um, the same 1.35 kohm, and the divider's figures above moved by at most 0.3 % of duty and 0.02 degrees.
 - A NOR2 phase gate left its output at 1.36 V peak at tt through its series pull-up. A 5 um NAND2 PMOS gave 24 % at tt but stopped every line at ss_cold.
 - The first `iq_settle` and `iq_gain` decks read a vector of the operating point after the transient and a .param that `.control` cannot see, and lost 11 minutes of simulation each. The threshold is now read as `op1.vth_ref`, and parameters reach the control block through `.csparam`.
 
