@@ -281,7 +281,7 @@ The plan was reviewed before design work by reviewers who read only the specific
      - ``crossings.toml`` had no corner at slow process, low supply and high temperature.
      - ``ss_hot_lv`` (ss, 1.71 V, 85 C, resistors and capacitors high) in ``crossings.toml`` and in ``crossings_iq.toml``, the pair's crossings.
      - ``make lodiv-crossings``, ``make iq-crossings``.
-     - yes: ``lodiv`` divides there at 1.64 and 5.04 GHz, but its lines stop 0.53 V short of VDD at 5.04 GHz; the pair converts at 14.55 dB on its worse path at 4.84 GHz (schematic lodiv, extracted gm and quad)
+     - yes: ``lodiv`` divides there at 1.64 and 5.04 GHz, but its lines stop 0.53 V short of VDD at 5.04 GHz; the pair converts at 14.56 dB on its worse path at 4.84 GHz (schematic lodiv, extracted gm and quad)
    * - Q2
      - medium
      - With one IBIF output, two IF amplifiers would split it and each run at half current.
@@ -293,13 +293,13 @@ The plan was reviewed before design work by reviewers who read only the specific
      - A fixed gate offset either overlaps the 25 % phases or lifts the gate peak past VDD + 0.1 V at ss_cold.
      - Each phase's bias net sits a replica switch's Vgs above VQCH less a shift current through 20 kohm, the shift current taken from a res_high_po on VDD, so the level follows the driver's supply and the threshold. Rows on the overlap above threshold and the gate peak at every corner.
      - Rows ``iq_overlap`` (at most 3 %) and ``iq_gate_peak`` (at most VDD + 0.1 V) on ``iq_gain``; ``make iq-crossings``.
-     - yes: overlap 1.78, 0 and 2.55 % and gate peak 0.27 to 0.34 V under VDD at tt, ss_cold and ff_hot; 0 to 2.43 % at the five crossings (``iq_gain``, extracted gm and quad)
+     - yes: overlap 1.77, 0 and 2.56 % and gate peak 0.27 to 0.34 V under VDD at tt, ss_cold and ff_hot; 0 to 2.44 % at the five crossings (``iq_gain``, extracted gm and quad)
    * - Q5
      - high
      - The pair's rows and the model's fault add about 80 CPU-minutes to a 128-minute CI run.
      - The hold peak, the IF pair currents and S11 share one deck (``iq_s11``); power in HL comes from ``iq_gain``, and HG power alone takes a short run at tt; the pair's benches run at a 4 ps step; each iip2 sample starts its LO run at a coarse step and fits with device bypass.
      - ``.ci/run`` on a clean clone, with wall and CPU time and the CPU time of each new bench in the README.
-     - yes: 22.1 minutes of wall time and 116 CPU-minutes on 8 cores (``.ci/run`` on a clean clone of ``d4cab27``), against 19.5 minutes and 119 CPU-minutes before the pair; the pair's configuration took 4.5 minutes
+     - yes: 21.3 minutes of wall time and 112 CPU-minutes on 8 cores (``.ci/run`` on a clean clone), against 19.5 minutes and 119 CPU-minutes before the pair; the pair's configuration took 4.4 minutes
    * - D2
      - medium
      - Once the quad's bias settled quickly, the IF amplifier's input coupling (3 pF into 50 kohm to an 8 kohm VCM) still moved the IM3 products by up to 0.45 dB between windows opening at 0.4 and 1.0 us (ss_cold, -25 dBm, schematic).

@@ -104,23 +104,23 @@ LIN_EN now biases an NMOS differential pair on the Gm stage's drains, each gate 
 
 ### Quadrature pair
 
-`signoff/mixer_iq.toml` judges `mixer_iq` with gm and quad extracted and `lodiv`, `iqbias` and the other blocks schematic. Its two locked rows are the I path's conversion gain at tt and the worse path's at every corner; the rest are the pair's own rows. The figures below come from `signoff sim` runs of each bench on the commit that brought in the divider's third cut; `doc/design_notes.md` (Quadrature pair) gives the budget, the settling, the crossings and the divider's own figures, and the datasheet does not cover the pair yet.
+`signoff/mixer_iq.toml` judges `mixer_iq` with gm and quad extracted and `lodiv`, `iqbias` and the other blocks schematic. Its two locked rows are the I path's conversion gain at tt and the worse path's at every corner; the rest are the pair's own rows. The figures below come from the CI run timed below (`signoff run signoff/mixer_iq.toml`); `doc/design_notes.md` (Quadrature pair) gives the budget, the settling, the crossings and the divider's own figures, and the datasheet does not cover the pair yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Conversion gain, I path, HL | at least 10 dB | 16.46 | | | `iq_gain` |
 | Conversion gain, worse path, HL | at least 10 dB | 16.46 | 16.44 | 16.25 | `iq_gain` |
-| Gain error, Q over I | at most 0.2 dB | 0.0003 | 0.0002 | 0.001 | `iq_gain` |
+| Gain error, Q over I | at most 0.2 dB | 0.0003 | 0.0001 | 0.001 | `iq_gain` |
 | Phase error, Q lagging I by 90 degrees | within 1 degree | -0.007 | +0.009 | -0.000 | `iq_gain` |
 | S11, 0.8 to 2.5 GHz, I quad held | at most -8 dB | -10.34 | -9.58 | -11.16 | `iq_s11` |
 | Divider after a supply ramp, 1.64 / 5.04 GHz in | 2 | 2 / 2 | 2 / 2 | 2 / 2 | `lodiv` |
 | Quad gate peak over VDD | at most 0.1 V | -0.27 | -0.29 | -0.34 | `iq_gain` |
-| Overlap of adjacent phases above threshold | at most 3 % of the period | 1.78 | 0 | 2.55 | `iq_gain` |
+| Overlap of adjacent phases above threshold | at most 3 % of the period | 1.77 | 0 | 2.56 | `iq_gain` |
 | IF pair current over the single mixer's, I / Q | 0.9 to 1.1 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 | `iq_s11` |
 | Supply power, HL / HG | at most 30 mW | 27.5 / 27.4 | | | `iq_gain`, `iq_power` |
 | Quad gate peak in hold, LO running | at most 1.99 V | | | 1.85 | `iq_s11` |
 
-Every row is met. The nominal gain and phase errors are small because the two paths are identical in the schematic; the phase error over mismatch, the pair's two-tone rows and its own aux setting are not built yet and stand in `signoff/pending` (`iq_phase_mismatch`, `iq_two_tone`). With both quads running, c1 is 3.24 at tt against the single mixer's 2.59, so the single mixer's aux bias is not the pair's. The divider's pulses are 31.5 % wide at VDD/2 at 5.04 GHz at tt and its lines stop short of VDD at the slow corners; the gate levels of `iqbias` keep the overlap under its row, with 0.45 % to spare at ff_hot.
+Every row is met. The nominal gain and phase errors are small because the two paths are identical in the schematic; the phase error over mismatch, the pair's two-tone rows and its own aux setting are not built yet and stand in `signoff/pending` (`iq_phase_mismatch`, `iq_two_tone`). With both quads running, c1 is 3.24 at tt against the single mixer's 2.59, so the single mixer's aux bias is not the pair's. The divider's pulses are 31.5 % wide at VDD/2 at 5.04 GHz at tt and its lines stop short of VDD at the slow corners; the gate levels of `iqbias` keep the overlap under its row, with 0.44 % to spare at ff_hot.
 
 ## Running it
 
@@ -162,22 +162,22 @@ Every simulation target draws the layout first, so each works on a fresh clone. 
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, passed on the commit that brought in the divider's third cut (`d4cab27`): SIGNOFF PASS on `gm.toml`, `mixer_iq.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` (its one failing row, `iip3_error`, stands in `signoff/pending`), and the four planted faults of `mixer.toml`, the one of `mixer_iq.toml` and the one of `quad.toml` caught. It took 22.1 minutes of wall time and 116 CPU-minutes (6884 s user, 57 s system). `mixer.toml` took 588 s for its rows and 292 s for its faults, `mixer_iq.toml` 241 s and 28 s, and `quad.toml` 82 s and 80 s. On 2 cores that CPU time would take about 58 minutes, inside CI's 120 (an estimate; no 2-core run was made). CI_FINAL_RUN
+`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, passed on the commit that gave the divider's latch loads a drawn width (`07c870f`): SIGNOFF PASS on `gm.toml`, `mixer_iq.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` (its one failing row, `iip3_error`, stands in `signoff/pending`), and the four planted faults of `mixer.toml`, the one of `mixer_iq.toml` and the one of `quad.toml` caught. It took 21.3 minutes of wall time and 112 CPU-minutes (6668 s user, 54 s system). `mixer.toml` took 567 s for its rows and 287 s for its faults, `mixer_iq.toml` 232 s and 29 s, and `quad.toml` 77 s and 80 s. On 2 cores that CPU time would take about 56 minutes, inside CI's 120 (an estimate; no 2-core run was made). A run of the commit before it, whose cells differ only in the width of those two resistors, took 22.1 minutes and 116 CPU-minutes with the same verdicts.
 
 Wall time of each run inside that CI run, from the times of the files each run left in `build/signoff`. The configurations run one after another; within `mixer.toml` up to 15 ngspice runs shared the 8 cores while the model and iip2 jobs overlapped.
 
 | Bench | Wall time a run in CI | Runs in CI |
 |---|---|---|
-| model (its fits, .ac, .noise and LO runs, and the two-tone and conv_gain transients it starts beside them: four ngspice runs at tt, three elsewhere) | 6.9 to 7.3 min | 3, and 1 more at tt for the fault `aux_gates_crossed` (4.9 min) |
-| iip2 (one mismatch sample) | 1.1 to 2.7 min | 20 |
-| conv_gain | 3.3 to 3.5 min | 3 in `mixer.toml`, 3 in `quad.toml` and 3 more for its fault |
+| model (its fits, .ac, .noise and LO runs, and the two-tone and conv_gain transients it starts beside them: four ngspice runs at tt, three elsewhere) | 6.7 to 7.0 min | 3, and 1 more at tt for the fault `aux_gates_crossed` (4.8 min) |
+| iip2 (one mismatch sample) | 1.1 to 2.6 min | 20 |
+| conv_gain | 3.1 to 3.3 min | 3 in `mixer.toml`, 3 in `quad.toml` and 3 more for its fault |
 | power | 2.5 min | 1 |
 | startup | 0.7 to 0.8 min | 3, and 3 more for each of two faults |
 | hold, ifamp_op | 0.2 min | 1 and 3 |
 | s11, stability | under 0.1 min | 3 each, and s11 3 more for a fault |
-| iq_gain | 3.9 to 4.0 min | 3 |
-| iq_power | 3.1 min | 1 |
-| iq_s11 | 1.4 to 1.5 min | 3 |
-| lodiv | 0.5 min | 3, and 3 more for its fault |
+| iq_gain | 3.7 to 3.9 min | 3 |
+| iq_power | 2.9 min | 1 |
+| iq_s11 | 1.4 min | 3 |
+| lodiv | 0.4 to 0.5 min | 3, and 3 more for its fault |
 
-Every bench's time limit is at least four times its wall time in that run: the model's 30 minutes against 7.3, the others' 30 minutes against at most 4.0. Against the fourth design's run (19.5 minutes, 119 CPU-minutes) the quadrature pair's rows and its fault added about 4.5 minutes of wall time, and the model's fault about 3 minutes; the iip2 samples, which now start their LO run at a coarse step and fit with device bypass (design notes, Cost of an iip2 sample), gave back most of the CPU time. The pair's two-tone in both modes at tt (about 16 CPU-minutes) and a 20-sample divider run (about 10) would bring the run to about 142 CPU-minutes, within the 170 aimed at.
+Each ngspice run takes one thread, so each new bench's CPU time a run is close to its wall time above: about 3.8 CPU-minutes for `iq_gain`, 2.9 for `iq_power`, 1.4 for `iq_s11` and 0.5 for `lodiv`, and about 16 CPU-minutes for the model bench's rerun at tt under `aux_gates_crossed` (four ngspice runs). Every bench's time limit is at least four times its wall time in that run: the model's 30 minutes against 7.0, the others' 30 minutes against at most 3.9. Against the fourth design's run (19.5 minutes, 119 CPU-minutes) the quadrature pair's rows and its fault added about 4.4 minutes of wall time, and the model's fault about 3 minutes; the iip2 samples, which now start their LO run at a coarse step and fit with device bypass (design notes, Cost of an iip2 sample), gave back most of the CPU time. The pair's two-tone in both modes at tt (about 16 CPU-minutes) and a 20-sample divider run (about 10) would bring the run to about 138 CPU-minutes, within the 170 aimed at.

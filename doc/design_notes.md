@@ -30,19 +30,19 @@ Run: `signoff sim signoff/mixer_iq.toml iq_gain --corner tt,ss_cold,ff_hot`, HL,
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Gain, I / Q (dB) | 16.46 / 16.46 | 16.44 / 16.44 | 16.25 / 16.25 |
-| Gain error (dB) | 0.0003 | 0.0002 | 0.001 |
+| Gain error (dB) | 0.0003 | 0.0001 | 0.001 |
 | Phase of Q against I (deg) | -90.007 | -89.991 | -90.000 |
 | c1 | 3.24 at -25.4 deg | 3.03 at -29.0 deg | 3.46 at -21.5 deg |
 | Switch threshold, VQCH + Vth (V) | 0.946 | 0.993 | 0.911 |
 | Gate above threshold, each phase (% of the period) | 26.7 | 24.0 | 27.5 |
-| Overlap of adjacent phases above threshold (% of the period) | 1.78 | 0 | 2.55 |
+| Overlap of adjacent phases above threshold (% of the period) | 1.77 | 0 | 2.56 |
 | Gate peak (V) | 1.53 | 1.42 | 1.55 |
 | Supply power, HL (mW) | 27.5 | 18.4 | 40.9 |
 
 - Each path's gain is about 1.7 dB above `mixer`'s conversion gain (14.77 dB at tt). A 25 % quad with hold gives 2 sqrt 2 / pi of the drain swing where the 50 % quad gives 2/pi, and c1 rises from the single mixer's 2.59 (model, `phasors`) to 3.24 at tt, as the review of the plan expected (Q1). The aux, whose gate follows its own drain, then sees about 25 % more swing than in `mixer`. Its setting for the pair belongs to the pair's linearity work and is not made here.
 - The nominal gain and phase errors are far inside the 0.2 dB and 1 degree rows, because the two paths and the four lines are identical in the schematic. Mismatch is not part of these runs.
 - With the quad Q wired to PH270 and PH90 the other way round (a copy of `mixer_iq`, tt), the phase of Q against I read +89.99 degrees and `phase_err_deg` 179.99, so the phase row fails on a reversed quadrature.
-- The overlap above threshold reads 2.55 % at ff_hot against its 3 % row. Its cause is the width of the divider's pulses, 31.5 % of the period at VDD/2 at 5.04 GHz (below), and not the gate level, which sits 40 to 60 mV below the no-overlap bound.
+- The overlap above threshold reads 2.56 % at ff_hot against its 3 % row. Its cause is the width of the divider's pulses, 31.5 % of the period at VDD/2 at 5.04 GHz (below), and not the gate level, which sits 40 to 60 mV below the no-overlap bound.
 
 ### Gate level of the 25 % phases
 
@@ -108,9 +108,9 @@ Run: `signoff sim signoff/mixer_iq.toml lodiv --corner tt,ss_cold,ff_hot` and `m
 
 | Crossing | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | ss_hot_lv |
 |---|---|---|---|---|---|
-| Worse path's gain (dB) | 16.41 | 16.20 | 16.86 | 16.33 | 14.55 |
+| Worse path's gain (dB) | 16.41 | 16.20 | 16.86 | 16.34 | 14.56 |
 | Phase error (deg) | -0.005 | -0.006 | 0.002 | -0.004 | 0.017 |
-| Overlap above threshold (%) | 2.43 | 1.74 | 0 | 2.18 | 0 |
+| Overlap above threshold (%) | 2.44 | 1.72 | 0 | 2.18 | 0 |
 | Gate peak (V) | 1.62 | 1.45 | 1.40 | 1.55 | 1.24 |
 
 At ss_hot_lv the lines reach only 1.19 V at 5.04 GHz in the divider's own bench, and at 4.84 GHz inside the pair each phase conducts for 19.6 to 20 % of the period. The gain there is 1.9 dB under the other corners and still 4.6 dB above its row.
