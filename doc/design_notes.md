@@ -42,6 +42,8 @@ Run: `signoff sim signoff/mixer_iq.toml iq_gain --corner tt,ss_cold,ff_hot`, HL,
 - Each path's gain is about 1.7 dB above `mixer`'s conversion gain (14.77 dB at tt). A 25 % quad with hold gives 2 sqrt 2 / pi of the drain swing where the 50 % quad gives 2/pi, and c1 rises from the single mixer's 2.59 (model, `phasors`) to 3.24 at tt, as the review of the plan expected (Q1). The aux, whose gate follows its own drain, then sees about 25 % more swing than in `mixer`. Its setting for the pair belongs to the pair's linearity work and is not made here.
 - The nominal gain and phase errors are far inside the 0.2 dB and 1 degree rows, because the two paths and the four lines are identical in the schematic. Mismatch is not part of these runs.
 - With the quad Q wired to PH270 and PH90 the other way round (a copy of `mixer_iq`, tt), the phase of Q against I read +89.99 degrees and `phase_err_deg` 179.99, so the phase row fails on a reversed quadrature.
+- With the shift current of `iqbias` dead (its 105 kohm resistor opened on a copy, tt), the four gate levels sit at the replica's level, each phase conducts for 37 % of the period, and `iq_gain` read an overlap of 12.2 % and a gate peak 0.15 V over VDD, so both gate rows fail. The gain was still 13.9 dB.
+- With the LO sources of the bench off (a copy of `iq_gain`, tt), both paths read under -150 dB and the gain, gain error and phase rows fail, while the gate rows pass, so the gate rows alone would not see a dead LO.
 - The overlap above threshold reads 2.56 % at ff_hot against its 3 % row. Its cause is the width of the divider's pulses, 31.5 % of the period at VDD/2 at 5.04 GHz (below), and not the gate level, which sits 40 to 60 mV below the no-overlap bound.
 
 ### Gate level of the 25 % phases
