@@ -30,10 +30,10 @@ XQB PB PV NV VQCH HOLD_N VGQQB VDD VSS iqbias_level
 
 * LO_HOLD DRIVE
 * Hold leaves the I quad's phase-0 switches on and the other six off.
-XMHIA VGQIA HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the 25 uA of the level's sources
-XMHIB VGQIB LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the level's 25 uA
-XMHQA VGQQA LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the level's 25 uA
-XMHQB VGQQB LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the level's 25 uA
+XMHIA VGQIA HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds the shift sink, 21 uA at tt, 40 mV under VDD
+XMHIB VGQIB LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks 23 uA from the level at tt, 9 mV over VSS
+XMHQA VGQQA LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks 23 uA from the level at tt, 9 mV over VSS
+XMHQB VGQQB LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks 23 uA from the level at tt, 9 mV over VSS
 .ends iqbias
 
 * ONE PHASE LEVEL
