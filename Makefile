@@ -59,7 +59,7 @@ crossings-two-tone: layout
 	signoff sim signoff/design/crossings.toml two_tone --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --at lin=1,0 --out build/records/crossings
 
 # QUADRATURE PAIR RECORDS
-IQ_CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,ss_hot_lv
+IQ_CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,ss_hot_lv,ff_cold_hv
 
 iq-gain: layout
 	signoff sim signoff/mixer_iq.toml iq_gain --corner $(CORNERS) --out build/records/iq_gain

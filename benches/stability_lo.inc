@@ -9,8 +9,8 @@ rlo_sn lo_sn 0 50
 * BUFFER WITH CHAIN A OPENED
 * The inductor holds the stage-1 gate at the self-bias point, and the capacitor injects
 * 1 V at the gate, so the loop gain is -v(lo_sfb).
-xlo_sa lo_sp lo_sg lo_sfb lo_smida lo_sa lo_sdd lo_sdd 0 lobuf_chain
-xlo_sb lo_sn lo_sgb lo_sgb lo_smidb lo_sb lo_sdd lo_sdd 0 lobuf_chain
+xlo_sa lo_sp lo_sg lo_sfb lo_smida lo_sa lo_sdd 0 lo_sdd 0 lo_sdd 0 lobuf_chain
+xlo_sb lo_sn lo_sgb lo_sgb lo_smidb lo_sb lo_sdd 0 lo_sdd 0 lo_sdd 0 lobuf_chain
 xlo_sh lo_smida lo_smidb lo_sdd 0 lobuf_hold
 clo_swa lo_smida 0 5f
 clo_swb lo_smidb 0 5f
@@ -21,7 +21,7 @@ vlo_inject lo_sinject 0 dc 0 ac 1
 * GATE LOAD REPLICA
 * A second chain biased from lo_sfb gives that node the stage-1 gate load, Miller part
 * included, that the opened loop removes from it.
-xlo_sr lo_srlo lo_sfb lo_srfb lo_srmid lo_sr lo_sdd lo_sdd 0 lobuf_chain
+xlo_sr lo_srlo lo_sfb lo_srfb lo_srmid lo_sr lo_sdd 0 lo_sdd 0 lo_sdd 0 lobuf_chain
 rlo_srlo lo_srlo 0 50
 clo_swr lo_srmid 0 5f
 

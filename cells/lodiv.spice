@@ -57,8 +57,9 @@ XPBA A B VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 
 
 * PHASE GATE AND DRIVER
 * The line is high while A and B are both high. A is the input that rises later, on the device
-* next to the output. RUN low holds OUT low.
-.subckt lodiv_phase A B OUT RUN VDD VSS
+* next to the output. In hold RUN low and HOLD high open both stacks of the taper, and UP_N low
+* or DOWN high holds OUT low or high.
+.subckt lodiv_phase A B OUT RUN HOLD UP_N DOWN VDD VSS
 
 * 25 % gate, NAND2
 XNA P1 A NB VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ light load on the converter
@@ -70,11 +71,13 @@ XPB P1 B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16
 XN2 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ fanout near 2, passes the narrow pulse at ss_cold
 XP2 P2 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ fast rise, passes the narrow pulse at the slow corners
 
-* taper, a NAND of P2 and RUN
-XN3 P3 P2 N3R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ fanout near 3 with XP3
-XN3R N3R RUN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ static, on in operation
-XP3 P3 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ fanout near 3
-XP3R P3 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds P3 high in hold, little load on P3
+* taper, an inverter of P2 with a RUN device under it and a HOLD device over it
+XN3 P3 P2 N3R VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=6.16 ps=6.16 $ pulls P3 fully down within the narrow pulse of the slow corners
+XN3R N3R RUN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ static, on in operation
+XP3 P3 P2 P3P VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=13.16 ps=13.16 $ ends the pulse; sized with XN3 against the pulse width at ff_hot
+XP3R P3P HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=20.88 as=20.88 pd=76.06 ps=76.06 $ static, on in operation; 6x XP3
+XP3U P3 UP_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds P3 high in hold, little load on P3
+XN3D P3 DOWN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds P3 low in hold, little load on P3
 
 * output driver
 XN4 OUT P3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ about 80 fF of quad gates and route
@@ -85,6 +88,7 @@ CW_NB NB VSS 1f
 CW_P1 P1 VSS 2f
 CW_P2 P2 VSS 3f
 CW_N3R N3R VSS 2f
+CW_P3P P3P VSS 2f
 CW_P3 P3 VSS 4f
 CW_OUT OUT VSS 15f $ route to the two quads
 .ends lodiv_phase
@@ -122,14 +126,23 @@ XKSQ S1Q S1QB VDD VSS lodiv_keeper
 
 * phases
 * Each converter output drives one A and one B pin, so the four outputs are loaded alike.
-XPH0 IC QBC PH0 RUN VDD VSS lodiv_phase
-XPH90 QC IC PH90 RUN VDD VSS lodiv_phase
-XPH180 IBC QC PH180 RUN VDD VSS lodiv_phase
-XPH270 QBC IBC PH270 RUN VDD VSS lodiv_phase
+* In hold PH0 sits high and the other lines low, the levels that iqbias gives their gate nets, so
+* no coupling capacitor holds charge that the restarting drivers would add to a gate at VDD.
+XPH0 IC QBC PH0 RUN HOLD VDD HOLD VDD VSS lodiv_phase
+XPH90 QC IC PH90 RUN HOLD RUN VSS VDD VSS lodiv_phase
+XPH180 IBC QC PH180 RUN HOLD RUN VSS VDD VSS lodiv_phase
+XPH270 QBC IBC PH270 RUN HOLD RUN VSS VDD VSS lodiv_phase
 
 * hold input
-XNRUN RUN LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-XPRUN RUN LO_HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
+* RUN falls at once on assertion. On release it rises through XPRUN into XCRUN, so the lines
+* keep their hold levels for 32 to 67 ns over the corners while VGQIA falls back from VDD. The
+* delay is twice that of lobuf, because VGQIA settles through the 20 kohm of its level.
+* Without the delay the phase-0 gates overshoot VDD by up to 0.35 V.
+XNRUN RUN LO_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast stop on assertion
+XPRUN RUN LO_HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, sets the restart delay with XCRUN
+XCRUN RUN VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF to VDD, so RUN follows a supply ramp without the delay
+XNHOLD HOLD RUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the PMOS stacks, so the glitch on PH0 at assertion stays short
+XPHOLD HOLD RUN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ drives the PMOS stacks, so the glitch on PH0 at assertion stays short
 
 * wire-load estimates
 CW_LO2P LO2P VSS 5f $ bottom plate
@@ -137,5 +150,6 @@ CW_LO2N LO2N VSS 5f $ bottom plate
 CW_CK CK VSS 5f $ route to both latches
 CW_CKB CKB VSS 5f $ route to both latches
 CW_RUN RUN VSS 10f $ route to the four drivers
+CW_HOLD HOLD VSS 10f $ route to the four drivers
 CW_BIAS BIAS VSS 5f $ route to both tails
 .ends lodiv

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. The review of the first landed circuit added R11 to R16, the review of the revised plan R17 to R21, the review of the third landing R22 to R30 and R36, and the review of the fourth-design plan R31 to R35, the review of the fourth linearisation design R37 to R41, and the review of the quadrature plan Q1 to Q5. D1 was found while redesigning, and D2 while repairing the benches. "Exists" says whether the covering run is in the project now. Figures in the last column name their run and say whether they come from the schematic or from the extracted gm and quad.
+The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. The table keeps each fault they showed, with the fix taken into the design and the run that covers it. A second reading of the plan added S1 to S4. The review of the first landed circuit added R11 to R16, the review of the revised plan R17 to R21, the review of the third landing R22 to R30 and R36, and the review of the fourth-design plan R31 to R35, the review of the fourth linearisation design R37 to R41, and the review of the quadrature plan Q1 to Q5. D1 was found while redesigning, D2 while repairing the benches, and D3 in a hold bench. "Exists" says whether the covering run is in the project now. Figures in the last column name their run and say whether they come from the schematic or from the extracted gm and quad.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ The plan was reviewed before design work by reviewers who read only the specific
      - LIN_EN gains almost nothing (-0.08 dB model, 0.11 dB transient at tt on the third landing), because the back end's shares hold the mixer near +9 dBm even with the Gm stage's IM3 removed.
      - The fourth linearisation design, measured first as phasors (R31 to R35): an NMOS differential pair on the drains, its gates from their own drains through a capacitive divider, its tail from the master current and off in HG.
      - The model's breakdown in both modes; the phasor table; a fourth record in ``doc/attempts``.
-     - yes, with a caveat: 7.71 dB in the model at tt (``phasors``) and 4.69 dB on the transistors at -20 dBm a tone (``make two-tone``), both extracted; on the transistors it reads 3.43 dB at -25 dBm, because the aux is not small-signal at these levels (pending ``two_tone_level``), and the model's HL IIP3 stands 3.64 dB above the transistors' at tt (pending ``iip3_error``)
+     - yes, with a caveat: 7.71 dB in the model at tt (``phasors``) and 4.69 dB on the transistors at -20 dBm a tone (``make two-tone``), both extracted; on the transistors it reads 3.43 dB at -25 dBm, because the aux is not small-signal at these levels (pending ``two_tone_level``), and the model's HL IIP3 stands 3.80 dB above the transistors' at tt (pending ``iip3_error``)
    * - R23
      - high
      - ``startup_lo`` sliced the gate with a clipped ramp about its bias, so a gate sitting still read exactly 50 %.
@@ -306,3 +306,9 @@ The plan was reviewed before design work by reviewers who read only the specific
      - Input bias resistors of 26 kohm; the input corner moves from about 1 to about 2 MHz.
      - Design notes, Settling after the LO starts.
      - yes: within 0.1 dB for every window from 0.4 to 2.0 us (schematic)
+   * - D3
+     - high
+     - Releasing LO_HOLD with the LO running lifted quad gates to 3.5 V.
+     - Lines held at their gate nets' hold levels; delayed restart.
+     - Rows ``hold_release_gate_peak``, ``iq_hold_release_gate_peak``.
+     - yes: 1.89 V at worst (``hold``, extracted gm and quad)

@@ -22,8 +22,8 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
              degeneration, res_high_po loads and bleed -> IFP/IFN
   LOP/LON -> lobuf: self-biased inverter chains -> quad gates
   bias:  beta multiplier with start-up; IGM1/IGM2, VGA, VAT, VGQA/VGQB, VQCH, IBIF
-         LO_HOLD holds the quad in one state for .ac and .noise and stops
-         the LO buffer's drive
+         LO_HOLD holds the quad in one state for .ac and .noise, with
+         the LO buffer's lines held at the levels of their gate nets
 ```
 
 | Cell | File | Contents |
@@ -45,7 +45,7 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 | LOP, LON | input | LO, 0 dBm differential, AC-coupled inside |
 | IFP, IFN | output | IF, differential, into 1 kohm and 2 pF per side |
 | LIN_EN | input | 1 for HL, 0 for HG |
-| LO_HOLD | input | 0 in operation; 1 holds the LOP switches on and the LON switches off and stops the LO buffer's drive to the quad, so the LO may keep running |
+| LO_HOLD | input | 0 in operation; 1 holds the LOP switches on and the LON switches off, with LOA held high and LOB low, so the LO may keep running; the buffer restarts 14 to 33 ns after release |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
 ## Quadrature pair
@@ -65,7 +65,7 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 | lodiv | `cells/lodiv.spice` | clock coupling, divide-by-2 from two current-mode latches, level converters, 25 % gates, drivers and the hold input |
 | iqbias | `cells/iqbias.spice` | second IBIF mirror, supply-tracking shift current, one replica level for each of the four phases, LO_HOLD drive of the four nets |
 
-`mixer_iq` uses `lt`, `gm`, `quad`, `ifamp`, `bias` and `startup` unchanged. Its ports:
+`mixer_iq` uses `lt`, `gm`, `quad`, `ifamp`, `bias` and `startup` as `mixer` does. Its ports:
 
 | Port | Direction | Description |
 |---|---|---|
@@ -74,7 +74,7 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 | IFIP, IFIN | output | I at IF, into 1 kohm and 2 pF per side |
 | IFQP, IFQN | output | Q at IF, same load; Q lags I by 90 degrees for RF below the LO |
 | LIN_EN | input | 1 for HL, 0 for HG |
-| LO_HOLD | input | 0 in operation; 1 holds the I quad's phase-0 switches on and the other six off and stops the divider's drivers |
+| LO_HOLD | input | 0 in operation; 1 holds the I quad's phase-0 switches on and the other six off, with PH0 held high and the other lines low; the drivers restart 32 to 67 ns after release |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
 ## Results
@@ -83,24 +83,24 @@ The datasheet, `doc/datasheet.md`, gives every row of the single mixer at every 
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
-| Conversion gain, HL | at least 10 dB | 14.77 | 14.92 | 14.47 | extracted, `conv_gain` |
+| Conversion gain, HL | at least 10 dB | 14.84 | 14.90 | 14.56 | extracted, `conv_gain` |
 | S11, 0.8 to 2.5 GHz, quad held | at most -8 dB | -10.34 | -9.57 | -11.16 | extracted, `s11` |
-| IIP3, HL | at least -2 dBm | +14.56 | +7.19 | +15.16 | model, `model` |
-| IIP3 improvement from LIN_EN | at least 4 dB | 7.71 | | | model, `model` |
-| IIP2, HL, worst of 20 samples | at least +35 dBm | +50.3 | | | model, `iip2` |
-| Supply power, HL / HG | at most 20 mW | 15.55 / 15.47 | | | extracted, `power` |
-| Model gain against `conv_gain`'s run | at most 1.0 dB | 0.09 | 0.10 | 0.08 | model against extracted, `model` |
-| Model IIP3 against the two-tone | at most 1.5 dB | **3.64** | 1.16 | 0.07 | model against extracted, `model`, unmet |
-| IIP3, HL, two-tone at -20 dBm a tone | at least -2 dBm | +10.92 | +6.03 | +15.23 | extracted, `model` |
-| IIP3 improvement, two-tone | at least 4 dB | 4.69 | | | extracted, `model` |
+| IIP3, HL | at least -2 dBm | +14.65 | +7.20 | +15.63 | model, `model` |
+| IIP3 improvement from LIN_EN | at least 4 dB | 7.82 | | | model, `model` |
+| IIP2, HL, worst of 20 samples | at least +35 dBm | +50.2 | | | model, `iip2` |
+| Supply power, HL / HG | at most 20 mW | 15.68 / 15.60 | | | extracted, `power` |
+| Model gain against `conv_gain`'s run | at most 1.0 dB | 0.08 | 0.10 | 0.07 | model against extracted, `model` |
+| Model IIP3 against the two-tone | at most 1.5 dB | **3.80** | 1.19 | 0.41 | model against extracted, `model`, unmet |
+| IIP3, HL, two-tone at -20 dBm a tone | at least -2 dBm | +10.85 | +6.01 | +15.23 | extracted, `model` |
+| IIP3 improvement, two-tone | at least 4 dB | 4.65 | | | extracted, `model` |
 | IF amplifier gain at 20 MHz | at least 7 dB | 7.44 | 7.28 | 7.53 | schematic ifamp, `ifamp_op` |
-| IF output offset, worst of 20 samples | at most 56 mV | 33.0 | | | extracted, `iip2` |
+| IF output offset, worst of 20 samples | at most 56 mV | 33.4 | | | extracted, `iip2` |
 | DSB noise figure estimate (stretch) | at most 10 dB | **19.6** | | | model, `model`, unmet |
-| IIP2, worst of 20 samples (stretch) | at least +45 dBm | +50.3 | | | model, `iip2` |
+| IIP2, worst of 20 samples (stretch) | at least +45 dBm | +50.2 | | | model, `iip2` |
 
-The other rows (start-up with its swing and master-current floor, stability, switch overdrive, main current, IF amplifier headroom, the quad gates in hold with the LO running, LO duty over mismatch, and the rows of `gm.toml` and `quad.toml`) are met at every corner and listed in the datasheet.
+The other rows (start-up with its swing and master-current floor, stability, switch overdrive, main current, IF amplifier headroom, the quad gates in hold and over an assertion and a release of LO_HOLD with the LO running, LO duty over mismatch, and the rows of `gm.toml` and `quad.toml`) are met at every corner and listed in the datasheet.
 
-LIN_EN now biases an NMOS differential pair on the Gm stage's drains, each gate driven from its own drain, whose IM3 is set against the Gm stage's and the back end's. The model gives 7.71 dB of improvement at tt, and the transistor two-tone 4.69 dB at -20 dBm a tone, so both improvement rows are met. The transistor figure depends on the level: the aux is not small-signal at -20 dBm, its null moves with the tone level, and at -25 dBm the improvement reads 3.43 dB. Near the aux's null the model keeps less residual IM3 than the transistors, so at tt the model's HL IIP3 reads 3.64 dB above the two-tone and misses the 1.5 dB agreement row. Both stand in `signoff/pending` (`iip3_error` and `two_tone_level`), with the model's null, which is not within 10 % of the transistors' (`aux_null`), and `main_current` at one crossing (`crossings`); `doc/attempts/iip3_tran_gain_4.md` records the fourth design. The IF amplifier meets its own gain and offset rows. `signoff run` on `mixer.toml` therefore ends SIGNOFF OPEN, and `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing; the IIP2 stretch row is now met and the noise figure's is not. The project's review table is `doc/design_review.rst`.
+LIN_EN now biases an NMOS differential pair on the Gm stage's drains, each gate driven from its own drain, whose IM3 is set against the Gm stage's and the back end's. The model gives 7.82 dB of improvement at tt, and the transistor two-tone 4.65 dB at -20 dBm a tone, so both improvement rows are met. The transistor figure depends on the level: the aux is not small-signal at -20 dBm, its null moves with the tone level, and at -25 dBm the improvement reads 3.43 dB. Near the aux's null the model keeps less residual IM3 than the transistors, so at tt the model's HL IIP3 reads 3.80 dB above the two-tone and misses the 1.5 dB agreement row. Both stand in `signoff/pending` (`iip3_error` and `two_tone_level`), with the model's null, which is not within 10 % of the transistors' (`aux_null`), and `main_current` at one crossing (`crossings`); `doc/attempts/iip3_tran_gain_4.md` records the fourth design. The IF amplifier meets its own gain and offset rows. `signoff run` on `mixer.toml` therefore ends SIGNOFF OPEN, and `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing; the IIP2 stretch row is now met and the noise figure's is not. The project's review table is `doc/design_review.rst`.
 
 ### Quadrature pair
 
@@ -108,19 +108,21 @@ LIN_EN now biases an NMOS differential pair on the Gm stage's drains, each gate 
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, I path, HL | at least 10 dB | 16.46 | | | `iq_gain` |
-| Conversion gain, worse path, HL | at least 10 dB | 16.46 | 16.44 | 16.25 | `iq_gain` |
-| Gain error, Q over I | at most 0.2 dB | 0.0003 | 0.0001 | 0.001 | `iq_gain` |
-| Phase error, Q lagging I by 90 degrees | within 1 degree | -0.007 | +0.009 | -0.000 | `iq_gain` |
+| Conversion gain, I path, HL | at least 10 dB | 16.44 | | | `iq_gain` |
+| Conversion gain, worse path, HL | at least 10 dB | 16.44 | 16.49 | 16.25 | `iq_gain` |
+| Gain error, Q over I | at most 0.2 dB | 0.0003 | 0.0002 | 0.001 | `iq_gain` |
+| Phase error, Q lagging I by 90 degrees | within 1 degree | -0.007 | +0.008 | -0.001 | `iq_gain` |
 | S11, 0.8 to 2.5 GHz, I quad held | at most -8 dB | -10.34 | -9.58 | -11.16 | `iq_s11` |
 | Divider after a supply ramp, 1.64 / 5.04 GHz in | 2 | 2 / 2 | 2 / 2 | 2 / 2 | `lodiv` |
-| Quad gate peak over VDD | at most 0.1 V | -0.27 | -0.29 | -0.34 | `iq_gain` |
-| Overlap of adjacent phases above threshold | at most 3 % of the period | 1.77 | 0 | 2.56 | `iq_gain` |
+| Quad gate peak over VDD | at most 0.1 V | -0.26 | -0.26 | -0.32 | `iq_gain` |
+| Overlap of adjacent phases above threshold | at most 3 % of the period | 2.11 | 0 | 2.52 | `iq_gain` |
 | IF pair current over the single mixer's, I / Q | 0.9 to 1.1 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 | `iq_s11` |
-| Supply power, HL / HG | at most 30 mW | 27.5 / 27.4 | | | `iq_gain`, `iq_power` |
+| Supply power, HL / HG | at most 30 mW | 27.6 / 27.5 | | | `iq_gain`, `iq_power` |
 | Quad gate peak in hold, LO running | at most 1.99 V | | | 1.85 | `iq_s11` |
+| Quad gate peak over an assertion and a release of LO_HOLD, LO running | at most 1.99 V | 1.77 | 1.74 | 1.85 | `iq_hold` |
+| Gate swing 80 to 100 ns after release, each phase | at least 1.2 V | 1.63 | 1.33 | 1.70 | `iq_hold` |
 
-Every row is met. The nominal gain and phase errors are small because the two paths are identical in the schematic; the phase error over mismatch, the pair's two-tone rows and its own aux setting are not built yet and stand in `signoff/pending` (`iq_phase_mismatch`, `iq_two_tone`). With both quads running, c1 is 3.24 at tt against the single mixer's 2.59, so the single mixer's aux bias is not the pair's. The divider's pulses are 31.5 % wide at VDD/2 at 5.04 GHz at tt and its lines stop short of VDD at the slow corners; the gate levels of `iqbias` keep the overlap under its row, with 0.44 % to spare at ff_hot.
+Every row is met. The nominal gain and phase errors are small because the two paths are identical in the schematic; the phase error over mismatch, the pair's two-tone rows and its own aux setting are not built yet and stand in `signoff/pending` (`iq_phase_mismatch`, `iq_two_tone`). With both quads running, c1 is 3.23 at tt against the single mixer's 2.61, so the single mixer's aux bias is not the pair's. The divider's pulses are 31.5 % wide at VDD/2 at 5.04 GHz at tt and its lines stop short of VDD at the slow corners; the gate levels of `iqbias` keep the overlap under its row, with 0.48 % to spare at ff_hot. At two crossings two own rows miss (`iq_crossings` in `signoff/pending`).
 
 ## Running it
 

@@ -4,7 +4,7 @@ These notes keep what we measured while designing, each design failure with its 
 
 ## Quadrature pair
 
-`mixer_iq` puts a second quad and a second IF amplifier on the drains of the same `gm`, and drives the two quads from `lodiv` with four 25 % phases. `mixer` and its cells are unchanged, so its rows and those of `gm.toml` and `quad.toml` are the ones of the fourth design. Unless a run says otherwise, the figures below come from `signoff sim signoff/mixer_iq.toml BENCH` with gm and quad extracted and the other blocks schematic.
+`mixer_iq` puts a second quad and a second IF amplifier on the drains of the same `gm`, and drives the two quads from `lodiv` with four 25 % phases. The cells it shares with `mixer` are the fourth design's, and `lodiv` holds its lines in hold as `lobuf` does (LO_HOLD with the LO running, below). Unless a run says otherwise, the figures below come from `signoff sim signoff/mixer_iq.toml BENCH` with gm and quad extracted and the other blocks schematic.
 
 ### Budget as measured
 
@@ -15,12 +15,12 @@ Run: `signoff sim signoff/mixer_iq.toml iq_budget --corner tt,ss_cold,ff_hot`. T
 | gm (main pair, replicas and aux) | 2.50 | 1.58 | 4.01 |
 | ifamp, I path | 2.96 | 1.80 | 4.71 |
 | ifamp, Q path | 2.96 | 1.80 | 4.71 |
-| lodiv at 4.84 GHz | 6.33 | 5.22 | 7.45 |
+| lodiv at 4.84 GHz | 6.53 | 5.41 | 7.66 |
 | bias, iqbias and startup | 0.53 | 0.37 | 0.76 |
-| Total | 15.29 | 10.77 | 21.64 |
+| Total | 15.49 | 10.95 | 21.84 |
 
-- At tt that is 27.5 mW in HL (`iq_gain`) and 27.4 mW in HG (`iq_power`), under the pair's 30 mW. At ff_hot the pair draws 40.9 mW, and no row is set there.
-- `lodiv` takes 6.3 mA against the 5 to 6 mA that the plan gave it, most of it in its drivers and the class-A first stages of its level converters.
+- At tt that is 27.5 mW in HL (`iq_gain`) and 27.4 mW in HG (`iq_power`), under the pair's 30 mW. At ff_hot the pair draws 41.3 mW, and no row is set there.
+- `lodiv` takes 6.5 mA against the 5 to 6 mA that the plan gave it, most of it in its drivers and the class-A first stages of its level converters.
 - Each IF amplifier has its own seven-unit IBIF mirror (the second one in `iqbias`, from the same PB), so each pair runs at the single mixer's current. `iq_s11` reads the ratio of each tail current to that of a `mixer` in the same deck as 1.000 at every corner.
 
 ### Gain, phase and c1 with both quads running
@@ -29,22 +29,22 @@ Run: `signoff sim signoff/mixer_iq.toml iq_gain --corner tt,ss_cold,ff_hot`, HL,
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gain, I / Q (dB) | 16.46 / 16.46 | 16.44 / 16.44 | 16.25 / 16.25 |
-| Gain error (dB) | 0.0003 | 0.0001 | 0.001 |
-| Phase of Q against I (deg) | -90.007 | -89.991 | -90.000 |
-| c1 | 3.24 at -25.4 deg | 3.03 at -29.0 deg | 3.46 at -21.5 deg |
+| Gain, I / Q (dB) | 16.44 / 16.44 | 16.49 / 16.49 | 16.25 / 16.25 |
+| Gain error (dB) | 0.0003 | 0.0002 | 0.001 |
+| Phase of Q against I (deg) | -90.007 | -89.992 | -90.001 |
+| c1 | 3.23 at -25.2 deg | 3.03 at -28.9 deg | 3.46 at -21.5 deg |
 | Switch threshold, VQCH + Vth (V) | 0.946 | 0.993 | 0.911 |
-| Gate above threshold, each phase (% of the period) | 26.7 | 24.0 | 27.5 |
-| Overlap of adjacent phases above threshold (% of the period) | 1.77 | 0 | 2.56 |
-| Gate peak (V) | 1.53 | 1.42 | 1.55 |
-| Supply power, HL (mW) | 27.5 | 18.4 | 40.9 |
+| Gate above threshold, each phase (% of the period) | 27.0 | 23.8 | 27.4 |
+| Overlap of adjacent phases above threshold (% of the period) | 2.11 | 0 | 2.52 |
+| Gate peak (V) | 1.54 | 1.45 | 1.57 |
+| Supply power, HL (mW) | 27.9 | 18.7 | 41.3 |
 
-- Each path's gain is about 1.7 dB above `mixer`'s conversion gain (14.77 dB at tt). A 25 % quad with hold gives 2 sqrt 2 / pi of the drain swing where the 50 % quad gives 2/pi, and c1 rises from the single mixer's 2.59 (model, `phasors`) to 3.24 at tt, as the review of the plan expected (Q1). The aux, whose gate follows its own drain, then sees about 25 % more swing than in `mixer`. Its setting for the pair belongs to the pair's linearity work and is not made here.
+- Each path's gain is about 1.6 dB above `mixer`'s conversion gain (14.84 dB at tt). A 25 % quad with hold gives 2 sqrt 2 / pi of the drain swing where the 50 % quad gives 2/pi, and c1 rises from the single mixer's 2.61 (model, `phasors`) to 3.23 at tt, as the review of the plan expected (Q1). The aux, whose gate follows its own drain, then sees about 25 % more swing than in `mixer`. Its setting for the pair belongs to the pair's linearity work and is not made here.
 - The nominal gain and phase errors are far inside the 0.2 dB and 1 degree rows, because the two paths and the four lines are identical in the schematic. Mismatch is not part of these runs.
 - With the quad Q wired to PH270 and PH90 the other way round (a copy of `mixer_iq`, tt), the phase of Q against I read +89.99 degrees and `phase_err_deg` 179.99, so the phase row fails on a reversed quadrature.
 - With the shift current of `iqbias` dead (its 105 kohm resistor opened on a copy, tt), the four gate levels sit at the replica's level, each phase conducts for 37 % of the period, and `iq_gain` read an overlap of 12.2 % and a gate peak 0.15 V over VDD, so both gate rows fail. The gain was still 13.9 dB.
 - With the LO sources of the bench off (a copy of `iq_gain`, tt), both paths read under -150 dB and the gain, gain error and phase rows fail, while the gate rows pass, so the gate rows alone would not see a dead LO.
-- The overlap above threshold reads 2.56 % at ff_hot against its 3 % row. Its cause is the width of the divider's pulses, 31.5 % of the period at VDD/2 at 5.04 GHz (below), and not the gate level, which sits 40 to 60 mV below the no-overlap bound.
+- The overlap above threshold reads 2.52 % at ff_hot against its 3 % row. Its cause is the width of the divider's pulses, 31.0 % of the period at VDD/2 at 5.04 GHz (below), and not the gate level, which sits 40 to 60 mV below the no-overlap bound.
 
 ### Gate level of the 25 % phases
 
@@ -60,7 +60,7 @@ Run: `signoff sim signoff/mixer_iq.toml iqbias_op --corner tt,ss_cold,ff_hot` (b
 
 The first level had one replica with the shift current drawn out of it, so the replica's share fell to 1.8 uA at ss_cold and its Vgs moved with the shift. The shift current is now fed in by its own PMOS mirror. A single level shared by the four nets through pass switches would have settled through 40 kohm and 5 pF, so each phase has its own replica and shift resistor, as each phase of the single mixer has its own replica.
 
-In hold, the enable switch of each replica opens, VGQIA is pulled to VDD and the other three nets to VSS, so the I quad's phase-0 switches are on and the other six off (`iq_s11`: 0.90 V of overdrive on and at most -0.76 V off at tt), and the divider's drivers hold their lines low.
+In hold, the enable switch of each replica opens, VGQIA is pulled to VDD and the other three nets to VSS, so the I quad's phase-0 switches are on and the other six off (`iq_s11`: 0.90 V of overdrive on and at most -0.76 V off at tt), and the divider holds PH0 high and the other three lines low.
 
 ### Settling after the LO starts
 
@@ -68,54 +68,57 @@ Run: `signoff sim signoff/mixer_iq.toml iq_settle --corner tt,ss_cold` (`make iq
 
 | Window (ns) | tt: gain I (dB), phase (deg) | ss_cold: gain I (dB), phase (deg) |
 |---|---|---|
-| 50 to 100 | 16.270, -90.199 | 16.315, -89.812 |
-| 150 to 200 | 16.433, -90.087 | 16.406, -89.915 |
-| 250 to 300 | 16.460, -90.032 | 16.434, -89.965 |
-| 350 to 400 | 16.463, -90.012 | 16.442, -89.986 |
-| 400 to 450, the bench's window | 16.463, -90.007 | 16.443, -89.991 |
-| 650 to 700 | 16.460, -90.000 | 16.440, -90.000 |
+| 50 to 100 | 16.228, -90.191 | 16.353, -89.808 |
+| 150 to 200 | 16.404, -90.085 | 16.447, -89.915 |
+| 250 to 300 | 16.432, -90.032 | 16.477, -89.966 |
+| 350 to 400 | 16.435, -90.012 | 16.486, -89.987 |
+| 400 to 450, the bench's window | 16.435, -90.007 | 16.487, -89.992 |
+| 650 to 700 | 16.433, -90.001 | 16.484, -90.001 |
 
 - From 400 ns both paths' gains are within 0.003 dB of their value at 650 ns and the phase within 0.01 degrees, at both corners, so `iq_gain` opens its window there, as `conv_gain` does.
-- The slowest nets are the quad gates' means and the gate level nets behind them. Over the first 50 ns a phase-0 gate's mean sits 0.16 V (ss_cold) and 0.18 V (tt) above where it ends, and it reads 0.531 V at 400 to 450 ns against 0.529 V at 650 to 700 ns at ss_cold, 0.468 against 0.467 V at tt. The channel moves by under 1 mV over the same time and the IF amplifiers' inputs by 0.4 mV.
+- The slowest nets are the quad gates' means and the gate level nets behind them. Over the first 50 ns a phase-0 gate's mean sits 0.16 V (ss_cold) and 0.19 V (tt) above where it ends, and it reads 0.531 V at 400 to 450 ns against 0.529 V at 650 to 700 ns at ss_cold, 0.468 against 0.467 V at tt. The channel and the IF amplifiers' inputs move by under 1 mV over the same time.
 
 ### Gain at 2 MHz
 
 Run: `make iq-if-corner` at tt (`iq_gain` with RF at 2.418 GHz, one 500 ns IF period from 400 ns).
 
-At tt the I path reads 14.25 dB at a 2 MHz IF against 16.46 dB at 20 MHz, and the phase error 0.14 degrees. The 2 MHz point lies on the IF amplifier's input coupling, whose corner was moved up to about 2 MHz to settle the single mixer's benches (design review, D2), so it reads 2.2 dB low. The hold capacitance does not cut 20 MHz. The plan asks the 20 MHz gain within 1 dB of the 2 MHz gain, and the pair misses that by 1.2 dB for a cause in `ifamp`, which both tops share and which was not changed here.
+At tt the I path reads 14.21 dB at a 2 MHz IF against 16.44 dB at 20 MHz, and the phase error 0.14 degrees. The 2 MHz point lies on the IF amplifier's input coupling, whose corner was moved up to about 2 MHz to settle the single mixer's benches (design review, D2), so it reads 2.2 dB low. The hold capacitance does not cut 20 MHz. The plan asks the 20 MHz gain within 1 dB of the 2 MHz gain, and the pair misses that by 1.2 dB for a cause in `ifamp`, which both tops share and which was not changed here.
 
 ### LO divider
 
-`lodiv` drives the clock pairs of two current-mode latches straight from the LO pins, through 200 fF each, with the clock level set at 0.65 VDD by a res_high_po divider. Each latch has 1.35 kohm loads and a tail of (VDD - Vgs) over a res_high_po of the same type, so its swing tracks its loads and stays near 0.65 V at every corner. The Q latch is clocked on the other phase, so Q follows I half a 2 x LO period later. Each latch output goes through an AC-coupled self-biased converter to CMOS, with weak cross-coupled keepers between complementary converters. Each phase is a NAND2 of one I and one Q signal and an inverter, so each pulse starts on an edge of one latch and ends on an edge of the other, then a NAND with RUN and a 6/20 um driver. Every latch output drives one input of the other latch and one converter, and every converter drives one upper and one lower gate input, so the four lines are loaded alike and the quadrature comes from symmetry.
+`lodiv` drives the clock pairs of two current-mode latches straight from the LO pins, through 200 fF each, with the clock level set at 0.65 VDD by a res_high_po divider. Each latch has 1.35 kohm loads and a tail of (VDD - Vgs) over a res_high_po of the same type, so its swing tracks its loads and stays near 0.65 V at every corner. The Q latch is clocked on the other phase, so Q follows I half a 2 x LO period later. Each latch output goes through an AC-coupled self-biased converter to CMOS, with weak cross-coupled keepers between complementary converters. Each phase is a NAND2 of one I and one Q signal and an inverter, so each pulse starts on an edge of one latch and ends on an edge of the other, then a taper with its RUN and HOLD devices and a 6/20 um driver. Every latch output drives one input of the other latch and one converter, and every converter drives one upper and one lower gate input, so the four lines are loaded alike and the quadrature comes from symmetry.
 
 Run: `signoff sim signoff/mixer_iq.toml lodiv --corner tt,ss_cold,ff_hot` and `make lodiv-crossings`, schematic lodiv, each copy loaded by two extracted quads, from a supply ramp, window from 21 ns. Each pair is 1.64 / 5.04 GHz. Duty and overlap are read at VDD/2 on the lines.
 
 | Corner | div | Phase error (deg) | Duty (%) | Overlap (%) | Line short of the rail (V) | Current at 4.84 GHz (mA) |
 |---|---|---|---|---|---|---|
-| tt | 2 / 2 | -0.03 / -0.12 | 28.2 / 31.5 | 3.2 / 6.5 | 0 / 0 | 5.86 |
-| ss_cold | 2 / 2 | -0.06 / -0.44 | 29.1 / 27.2 | 4.1 / 2.1 | 0 / 0.18 | 4.83 |
-| ff_hot | 2 / 2 | -0.01 / -0.13 | 27.8 / 31.4 | 2.8 / 6.5 | 0 / 0 | 6.93 |
-| ss_cold_hv | 2 / 2 | -0.05 / -0.12 | 28.9 / 33.0 | 3.9 / 8.0 | 0 / 0 | 6.08 |
-| ff_hot_lv | 2 / 2 | -0.02 / -0.13 | 27.9 / 30.5 | 2.9 / 5.5 | 0 / 0 | 5.83 |
-| ss_rc_low | 2 / 2 | -0.04 / -0.57 | 29.1 / 21.8 | 4.1 / 0 | 0 / 0.35 | 4.77 |
-| ff_rc_high | 2 / 2 | -0.02 / -0.13 | 27.6 / 31.4 | 2.6 / 6.4 | 0 / 0 | 6.71 |
-| ss_hot_lv | 2 / 2 | -0.06 / -0.51 | 28.0 / 16.8 | 3.1 / 0 | 0 / 0.53 | 4.57 |
+| tt | 2 / 2 | -0.03 / -0.11 | 28.1 / 31.5 | 3.1 / 6.5 | 0 / 0 | 6.05 |
+| ss_cold | 2 / 2 | -0.07 / -0.46 | 28.8 / 24.4 | 3.8 / 0.3 | 0 / 0.20 | 4.92 |
+| ff_hot | 2 / 2 | -0.01 / -0.13 | 27.6 / 31.0 | 2.6 / 6.0 | 0 / 0 | 7.13 |
+| ss_cold_hv | 2 / 2 | -0.05 / -0.12 | 28.7 / 32.7 | 3.7 / 7.7 | 0 / 0 | 6.26 |
+| ff_hot_lv | 2 / 2 | -0.02 / -0.11 | 27.7 / 29.9 | 2.7 / 4.9 | 0 / 0 | 6.01 |
+| ss_rc_low | 2 / 2 | -0.05 / -1.11 | 28.8 / 12.5 | 3.8 / 0 | 0 / 0.66 | 4.60 |
+| ff_rc_high | 2 / 2 | -0.02 / -0.14 | 27.5 / 30.9 | 2.4 / 5.9 | 0 / 0 | 6.91 |
+| ss_hot_lv | 2 / 2 | -0.06 / -0.65 | 28.0 / 14.0 | 3.1 / 0 | 0 / 0.59 | 4.64 |
+| ff_cold_hv | 2 / 2 | -0.02 / -0.11 | 28.3 / 33.3 | 3.2 / 8.3 | 0 / 0 | 6.74 |
 
 - It divides at both ends of the range at every corner and crossing.
-- The pulses are too wide at tt and the fast corners (31 to 33 % at 5.04 GHz), mostly in the NAND2, whose single PMOS ends each pulse about 15 ps later than its stack starts it, and in the driver (13 ps). At the slow corners the same chain narrows them, and at 5.04 GHz the lines stop 0.18 to 0.53 V short of VDD. One NAND size cannot serve both, so the pulse needs a gate that starts and ends it through the same kind of edge. At the quad gates the level of `iqbias` cuts the conducting window down to 24 to 27.5 % at the three corners, and the pair still converts at every crossing (below).
-- The current at 4.84 GHz is 5.9 mA in this bench and 6.3 mA inside the pair, where each line carries 30 fF more of route.
+- The pulses are too wide at tt and the fast corners (30 to 33 % at 5.04 GHz), mostly in the NAND2, whose single PMOS ends each pulse about 15 ps later than its stack starts it, and in the driver (13 ps). At the slow corners the same chain narrows them, and at 5.04 GHz the lines stop 0.20 to 0.66 V short of VDD. One NAND size cannot serve both, so the pulse needs a gate that starts and ends it through the same kind of edge. The taper's two stacks set the balance between the two ends: they were sized so that the overlap at ff_hot stays at 2.5 % and the pair's gain at ss_hot_lv at 15.1 dB, and a weaker pull-down narrows the slow corners' pulses further. At the quad gates the level of `iqbias` cuts the conducting window down to 24 to 27.5 % at the three corners, and the pair still converts at every crossing (below).
+- The current at 4.84 GHz is 6.0 mA in this bench and 6.5 mA inside the pair, where each line carries 30 fF more of route.
 - The 1 ps delay-mismatch split (0.5 ps each for the clock coupling, the latches, the converters with the gates, and the drivers) is written down, but the sizes have not been checked against it and no mismatch run has been made.
 
-`iq_gain` at the five crossings (`make iq-crossings`):
+`iq_gain` and `iq_hold` at the six crossings (`make iq-crossings`, and `iq_hold` at the same corners):
 
-| Crossing | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | ss_hot_lv |
-|---|---|---|---|---|---|
-| Worse path's gain (dB) | 16.41 | 16.20 | 16.86 | 16.34 | 14.56 |
-| Phase error (deg) | -0.005 | -0.006 | 0.002 | -0.004 | 0.017 |
-| Overlap above threshold (%) | 2.44 | 1.72 | 0 | 2.18 | 0 |
-| Gate peak (V) | 1.62 | 1.45 | 1.40 | 1.55 | 1.24 |
+| Crossing | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | ss_hot_lv | ff_cold_hv |
+|---|---|---|---|---|---|---|
+| Worse path's gain (dB) | 16.40 | 16.20 | 16.91 | 16.34 | 15.09 | 17.06 |
+| Phase error (deg) | -0.006 | -0.006 | 0.000 | -0.004 | 0.017 | 0.003 |
+| Overlap above threshold (%) | 2.49 | 1.81 | 0 | 2.17 | 0 | **3.71** |
+| Gate peak (V) | 1.64 | 1.47 | 1.43 | 1.56 | 1.31 | 1.60 |
+| Gate peak over an assertion and a release of LO_HOLD (V) | 1.85 | 1.68 | 1.75 | 1.86 | 1.75 | 1.85 |
+| Gate swing 80 to 100 ns after release (V) | 1.77 | 1.50 | 1.26 | 1.75 | **1.05** | 1.75 |
 
-At ss_hot_lv the lines reach only 1.19 V at 5.04 GHz in the divider's own bench, and at 4.84 GHz inside the pair each phase conducts for 19.6 to 20 % of the period. The gain there is 1.9 dB under the other corners and still 4.6 dB above its row.
+At ss_hot_lv the lines reach only 1.12 V at 5.04 GHz in the divider's own bench, and at 4.84 GHz inside the pair each phase conducts for 20.7 to 21.1 % of the period. The gain there is 1.1 to 2.0 dB under the other corners and still 5.1 dB above its row, but the gate swing after release misses its 1.2 V row. At ff_cold_hv the divider's pulses are widest (33.3 % at 5.04 GHz), and the overlap misses its 3 % row; the divider before its hold change read 3.73 % there. Both stand in `signoff/pending` (`iq_crossings`).
 
 ### Design failures
 
@@ -374,9 +377,45 @@ Run: `make model`, gm and quad extracted. The two-tone is the bench's own run of
 
 ## LO_HOLD with the LO running
 
-With LO_HOLD asserted the bias drives VGQA to VDD, and on the landed circuit the LO buffer kept driving the coupling capacitors, so the held-on gates swung about 0.85 V above VDD: 2.60 V at ff_hot and 2.43 V at tt (`hold`, gm and quad extracted, run on the landed cells). The buffer's taper is now a NAND of MID and RUN, the buffer's own inverse of LO_HOLD, so in hold LOA and LOB sit low and still, and the gates stay within a few mV of their hold levels: 1.892 V at ff_hot against the `hold_gate_peak` row of 1.99 V, with LOA moving by 6 mV (`signoff sim signoff/mixer.toml hold --corner tt,ss_cold,ff_hot`).
+LO_HOLD is a test input, and the LO may keep running while it is asserted. In hold `bias` lifts VGQA to VDD and pulls VGQB to VSS, and `lobuf` holds LOA high and LOB low, so no quad coupling capacitor holds charge: each gate and the LO side of its capacitor sit at the same rail. `mixer_iq` does the same with VGQIA and PH0 high and the other three nets and lines low.
 
-The first NAND had both series devices at twice the inverter's 7 um. It moved the duty at LOA from 50.9 to 53.8 % and the LOA/LOB crossing from 0.99 to 1.26 V (`signoff sim signoff/mixer.toml lobuf`, tt). A 9 um MID device over a 14 um RUN device gives 50.8, 50.4 and 50.7 % and a crossing of 0.98, 0.89 and 1.02 V at tt, ss_cold and ff_hot, as before the change.
+Each chain's taper in `lobuf`, and each phase's taper in `lodiv`, is an inverter with a RUN device under its NMOS and a HOLD device over its PMOS. In hold both stacks open and a 1 um device holds the taper's output low (chain A, PH0) or high (chain B, the other lines). Every chain and phase cell carries both hold devices, one of them tied off, so the lines are loaded alike in operation. The PMOS stacks are sized to keep the LO duty near 50 % and the crossing near VDD/2 (`signoff sim signoff/mixer.toml lobuf --corner tt,ss_cold,ff_hot`, schematic):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Duty at LOA (%) | 50.5 | 50.6 | 50.3 |
+| LOA/LOB crossing (V) | 0.95 | 0.90 | 0.98 |
+| Buffer current (mA) | 2.67 | 2.34 | 3.04 |
+
+The bias nets fall back from VDD through their replicas in some 20 to 30 ns after release, more slowly than the coupled swing returns. If the lines restarted at once, the gates would carry the LO's upper half on a level still above its running value, up to 0.18 V over VDD (copies below). RUN therefore rises through a weak PMOS into 200 fF on release, and the lines keep their hold levels for 14 to 33 ns (21, 33 and 14 ns at tt, ss_cold and ff_hot) before they restart. RUN falls within a few hundred ps on assertion, and its capacitor ends on VDD, so a supply ramp lifts RUN with it and the LO starts with the supply.
+
+Runs: `signoff sim signoff/mixer.toml hold` and `signoff sim signoff/mixer_iq.toml iq_hold` at the three corners (gm and quad extracted). The peak is the largest quad gate voltage from 100 ns (80 ns in `iq_hold`) to 100 ns after release, over an assertion and a release from a 200 ohm driver with 100 ps edges.
+
+| Figure (V) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `mixer`, gate peak in hold from the operating point | 1.80 | 1.71 | 1.89 |
+| `mixer`, gate peak over assertion and release | 1.80 | 1.71 | 1.89 |
+| `mixer`, smaller gate swing 80 to 100 ns after release | 1.66 | 1.65 | 1.68 |
+| `mixer_iq`, gate peak over assertion and release | 1.77 | 1.74 | 1.85 |
+| `mixer_iq`, smallest gate swing 80 to 100 ns after release | 1.63 | 1.33 | 1.70 |
+
+In `mixer` no gate goes above the peak it reaches in hold. In `mixer_iq` the release takes no gate more than 4 mV above VGQIA's hold level (1.762, 1.673 and 1.850 V at tt, ss_cold and ff_hot); at ss_cold the pair's peak of 1.74 V comes just after assertion, while PH0 turns from its last pulse to its hold level.
+
+`lodiv` restarts later than `lobuf`: its RUN rises through a PMOS of twice the length, so the lines keep their hold levels for 32 to 67 ns, because VGQIA falls back through its 20 kohm shift resistor more slowly than VGQA does through its replica. Copies of both cells that restarted at once read a gate peak over assertion and release of 1.95, 1.89 and 2.02 V (`mixer`) and 2.13, 1.89 and 2.24 V (`mixer_iq`) at tt, ss_cold and ff_hot.
+
+At the six crossings, `mixer` (`signoff sim signoff/design/crossings.toml hold lobuf startup stability --corner ...`, gm and quad extracted where the bench uses them):
+
+| Crossing | ff_cold_hv | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | ss_hot_lv |
+|---|---|---|---|---|---|---|
+| Gate peak over assertion and release (V) | 1.89 | 1.89 | 1.71 | 1.72 | 1.89 | 1.71 |
+| Smaller gate swing 80 to 100 ns after release (V) | 1.71 | 1.79 | 1.53 | 1.60 | 1.74 | 1.61 |
+| Duty at LOA (%) | 52.0 | 50.8 | 50.3 | 50.5 | 50.3 | 50.7 |
+| LOA/LOB crossing (V) | 1.19 | 1.03 | 0.88 | 0.90 | 0.98 | 0.90 |
+| Gate duty from start-up (%) | 50.8 | 49.5 | 49.6 | 51.4 | 49.1 | 50.0 |
+| Gate swing from start-up (V) | 1.77 | 1.79 | 1.58 | 1.64 | 1.74 | 1.60 |
+| LO buffer's phase margin (deg) | 90.7 | 82.7 | 90.1 | 81.6 | 93.6 | 83.5 |
+
+Every `mixer` row that these benches carry holds at the six crossings.
 
 ## Start-up figures
 
@@ -774,6 +813,7 @@ Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt`. The IF amplifier's g
 - **Quad gate bias through pass gates at mid-rail.** The transmission gates that joined VGQA and VGQB to one replica sat near threshold at ss_cold, so the nets took microseconds to recover from the charge that the LO's start pulls off the gates, and the drift read as a component at the IM3 frequencies. Fixed with a replica on each net and an enable switch at its source (see Settling after the LO starts).
 - **IF amplifier input coupling slower than the quad.** With the quad fixed, 3 pF into 50 kohm to an 8 kohm VCM still moved the IM3 products for about 1 us. Fixed with 26 kohm bias resistors; a decoupling capacitor on VCM did nothing and was not kept.
 - **LO_HOLD with the LO running.** The held-on quad gates swung to 2.60 V at ff_hot. Fixed with a NAND taper that stops the buffer's drive in hold.
+- **LO_HOLD released with the LO running.** The NAND taper held LOA low while `bias` lifted VGQA to VDD, so each phase-A coupling capacitor held about VDD, and the restarting buffer added its swing to a gate at VDD: 3.42, 3.29 and 3.54 V at tt, ss_cold and ff_hot (`mixer`), 3.24 to 3.44 V in `mixer_iq`. Fixed by holding each line at its gate net's hold level and delaying the restart (LO_HOLD with the LO running).
 - **First hold taper shifted the duty.** Series devices of twice the inverter's width moved the LO duty to 53.8 % and the crossing of LOA and LOB to 1.26 V. Fixed by sizing the MID device at 9 um.
 - **`s11`'s threshold reference removed with the pass gates.** The bench read the quad gate replica's Vth, which no longer existed, and stopped with "no such device". It now reads phase B's enable switch, which hold leaves off with its source on VQCH.
 - **Duty probe that cannot fail.** See Start-up figures. Fixed by slicing at the mean and holding the swing.
