@@ -299,7 +299,7 @@ The plan was reviewed before design work by reviewers who read only the specific
      - The pair's rows and the model's fault add about 80 CPU-minutes to a 128-minute CI run.
      - The hold peak, the IF pair currents and S11 share one deck (``iq_s11``); power in HL comes from ``iq_gain``, and HG power alone takes a short run at tt; the pair's benches run at a 4 ps step; each iip2 sample starts its LO run at a coarse step and fits with device bypass.
      - ``.ci/run`` on a clean clone, with wall and CPU time and the CPU time of each new bench in the README.
-     - yes: 21.3 minutes of wall time and 112 CPU-minutes on 8 cores (``.ci/run`` on a clean clone), against 19.5 minutes and 119 CPU-minutes before the pair; the pair's configuration took 4.4 minutes
+     - yes: 21.3 minutes of wall time and 112 CPU-minutes on 8 cores (``.ci/run`` on a clean clone of 07c870f), against 19.5 minutes and 119 CPU-minutes before the pair; the pair's configuration took 4.4 minutes
    * - D2
      - medium
      - Once the quad's bias settled quickly, the IF amplifier's input coupling (3 pF into 50 kohm to an 8 kohm VCM) still moved the IM3 products by up to 0.45 dB between windows opening at 0.4 and 1.0 us (ss_cold, -25 dBm, schematic).

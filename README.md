@@ -117,7 +117,7 @@ LIN_EN now biases an NMOS differential pair on the Gm stage's drains, each gate 
 | Quad gate peak over VDD | at most 0.1 V | -0.26 | -0.26 | -0.32 | `iq_gain` |
 | Overlap of adjacent phases above threshold | at most 3 % of the period | 2.11 | 0 | 2.52 | `iq_gain` |
 | IF pair current over the single mixer's, I / Q | 0.9 to 1.1 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 | `iq_s11` |
-| Supply power, HL / HG | at most 30 mW | 27.6 / 27.5 | | | `iq_gain`, `iq_power` |
+| Supply power, HL / HG | at most 30 mW | 27.9 / 27.8 | | | `iq_gain`, `iq_power` |
 | Quad gate peak in hold, LO running | at most 1.99 V | | | 1.85 | `iq_s11` |
 | Quad gate peak over an assertion and a release of LO_HOLD, LO running | at most 1.99 V | 1.77 | 1.74 | 1.85 | `iq_hold` |
 | Gate swing 80 to 100 ns after release, each phase | at least 1.2 V | 1.63 | 1.33 | 1.70 | `iq_hold` |
@@ -164,22 +164,24 @@ Every simulation target draws the layout first, so each works on a fresh clone. 
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, passed on the commit that gave the divider's latch loads a drawn width (`07c870f`): SIGNOFF PASS on `gm.toml`, `mixer_iq.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` (its one failing row, `iip3_error`, stands in `signoff/pending`), and the four planted faults of `mixer.toml`, the one of `mixer_iq.toml` and the one of `quad.toml` caught. It took 21.3 minutes of wall time and 112 CPU-minutes (6668 s user, 54 s system). `mixer.toml` took 567 s for its rows and 287 s for its faults, `mixer_iq.toml` 232 s and 29 s, and `quad.toml` 77 s and 80 s. On 2 cores that CPU time would take about 56 minutes, inside CI's 120 (an estimate; no 2-core run was made). A run of the commit before it, whose cells differ only in the width of those two resistors, took 22.1 minutes and 116 CPU-minutes with the same verdicts.
+`.ci/run` on a clean clone with an empty HOME, on the 8-core development machine with nothing else running, passed on the commit that holds the LO lines at their gate nets' levels in hold (`7dd0ff1`): SIGNOFF PASS on `gm.toml`, `mixer_iq.toml` and `quad.toml`, SIGNOFF OPEN on `mixer.toml` (its one failing row, `iip3_error`, stands in `signoff/pending`), and the four planted faults of `mixer.toml`, the one of `mixer_iq.toml` and the one of `quad.toml` caught. It took 28.3 minutes of wall time and 162 CPU-minutes (9672 s user, 73 s system). `mixer.toml` took 771 s for its rows and 352 s for its faults, `mixer_iq.toml` 331 s and 39 s, and `quad.toml` 94 s and 96 s. On 2 cores that CPU time would take about 81 minutes, inside CI's 120 (an estimate; no 2-core run was made).
 
 Wall time of each run inside that CI run, from the times of the files each run left in `build/signoff`. The configurations run one after another; within `mixer.toml` up to 15 ngspice runs shared the 8 cores while the model and iip2 jobs overlapped.
 
 | Bench | Wall time a run in CI | Runs in CI |
 |---|---|---|
-| model (its fits, .ac, .noise and LO runs, and the two-tone and conv_gain transients it starts beside them: four ngspice runs at tt, three elsewhere) | 6.7 to 7.0 min | 3, and 1 more at tt for the fault `aux_gates_crossed` (4.8 min) |
-| iip2 (one mismatch sample) | 1.1 to 2.6 min | 20 |
-| conv_gain | 3.1 to 3.3 min | 3 in `mixer.toml`, 3 in `quad.toml` and 3 more for its fault |
-| power | 2.5 min | 1 |
-| startup | 0.7 to 0.8 min | 3, and 3 more for each of two faults |
-| hold, ifamp_op | 0.2 min | 1 and 3 |
+| model (its fits, .ac, .noise and LO runs, and the two-tone and conv_gain transients it starts beside them: four ngspice runs at tt, three elsewhere) | 9.0 to 9.5 min | 3, and 1 more at tt for the fault `aux_gates_crossed` (5.8 min) |
+| iip2 (one mismatch sample) | 1.4 to 3.2 min | 20 |
+| conv_gain | 4.4 to 4.9 min in `mixer.toml`, 1.5 min in `quad.toml` | 3 in `mixer.toml`, 3 in `quad.toml` and 3 more for its fault |
+| power | 3.3 min | 1 |
+| hold (an assertion from the operating point and an assertion with a release) | 1.9 to 2.1 min | 3 |
+| startup | 0.9 to 1.1 min | 3, and 3 more for each of two faults |
+| ifamp_op | 0.2 to 0.3 min | 3 |
 | s11, stability | under 0.1 min | 3 each, and s11 3 more for a fault |
-| iq_gain | 3.7 to 3.9 min | 3 |
-| iq_power | 2.9 min | 1 |
-| iq_s11 | 1.4 min | 3 |
-| lodiv | 0.4 to 0.5 min | 3, and 3 more for its fault |
+| iq_gain | 4.8 to 5.0 min | 3 |
+| iq_hold | 3.7 to 3.9 min | 3 |
+| iq_power | 3.8 min | 1 |
+| iq_s11 | 1.8 to 2.1 min | 3 |
+| lodiv | 0.6 min | 3, and 3 more for its fault |
 
-Each ngspice run takes one thread, so each new bench's CPU time a run is close to its wall time above: about 3.8 CPU-minutes for `iq_gain`, 2.9 for `iq_power`, 1.4 for `iq_s11` and 0.5 for `lodiv`, and about 16 CPU-minutes for the model bench's rerun at tt under `aux_gates_crossed` (four ngspice runs). Every bench's time limit is at least four times its wall time in that run: the model's 30 minutes against 7.0, the others' 30 minutes against at most 3.9. Against the fourth design's run (19.5 minutes, 119 CPU-minutes) the quadrature pair's rows and its fault added about 4.4 minutes of wall time, and the model's fault about 3 minutes; the iip2 samples, which now start their LO run at a coarse step and fit with device bypass (design notes, Cost of an iip2 sample), gave back most of the CPU time. The pair's two-tone in both modes at tt (about 16 CPU-minutes) and a 20-sample divider run (about 10) would bring the run to about 138 CPU-minutes, within the 170 aimed at.
+Each ngspice run takes one thread, so each bench's CPU time a run is close to its wall time above. Every bench's time limit is at least three times its wall time in that run: the model's 30 minutes against 9.5, the others' 30 minutes against at most 5.0. The run of the commit before the hold benches (`07c870f`, 21.3 minutes, 112 CPU-minutes) was made in an earlier session; in this one `iq_gain` at tt alone took 4.8 CPU-minutes against 4.3 then, so the machine ran about 10 % slower, and under CI's load every unchanged bench took 20 to 50 % longer than in that run. `hold`, now run at three corners with a release, and `iq_hold` add about 17 CPU-minutes. The pair's two-tone in both modes at tt (about 16 CPU-minutes then) and a 20-sample divider run (about 10) would bring this run to about 190 CPU-minutes, over the 170 aimed at, so they need a cheaper bench or a share of the existing ones before they are added.

@@ -102,12 +102,12 @@ The tail follows the master current, so the model's null stays within 0.73 to 0.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Conversion gain with quad extracted alone | at least 10 dB | 15.17 | 15.43 | 14.79 | extracted quad, `signoff sim signoff/quad.toml conv_gain` |
+| Conversion gain with quad extracted alone | at least 10 dB | 15.25 | 15.42 | 14.88 | extracted quad, `signoff sim signoff/quad.toml conv_gain` |
 | S11 with gm extracted alone | at most -8 dB | -10.33 | -9.57 | -11.15 | extracted gm, `signoff sim signoff/gm.toml s11` |
 | Spread of the LO over the four quad gates | at most 2 % | 0.34 | 0.30 | 0.38 | extracted, `conv_gain` |
 | Start-up, iref_ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic bias, `startup` |
 | Master current after the ramp (uA) | at least 10 | 24.7 | 15.8 | 37.8 | schematic bias, `startup` |
-| LO duty at a quad gate, sliced at its mean | 40 to 60 % | 50.6 | 51.6 | 49.3 | schematic lobuf, `startup` |
+| LO duty at a quad gate, sliced at its mean | 40 to 60 % | 50.6 | 51.3 | 49.2 | schematic lobuf, `startup` |
 | LO swing at a quad gate, peak to peak (V) | at least 1.2 | 1.68 | 1.64 | 1.74 | schematic lobuf, `startup` |
 | Largest quad gate voltage, LO_HOLD asserted, LO running (V) | at most 1.99 (ff_hot) | | | 1.89 | extracted, `hold` |
 | Largest quad gate voltage over an assertion and a release of LO_HOLD, LO running (V) | at most 1.99 | 1.80 | 1.71 | 1.89 | extracted, `hold` |
@@ -133,25 +133,25 @@ Run: iip2 (model, 20 samples), the iip2 bench of `signoff run signoff/mixer.toml
 | Sample | IIP2 (dBm) | Gm stage | Switches | IF amplifier | Offset (mV) | Common mode to differential at 20 MHz (dB) | LO duty error (%) |
 |---|---|---|---|---|---|---|---|
 | 1 | +65.1 | +64.1 | +62.5 | +62.3 | -2.0 | -51.9 | 1.34 |
-| 2 | +69.8 | +68.0 | +81.6 | +75.5 | -0.2 | -56.3 | 1.37 |
-| 3 | +54.5 | +65.8 | +72.8 | +58.6 | -12.7 | -53.6 | 1.51 |
+| 2 | +69.7 | +68.0 | +81.6 | +75.5 | -0.2 | -56.3 | 1.37 |
+| 3 | +54.5 | +65.8 | +72.8 | +58.6 | -12.7 | -53.6 | 1.50 |
 | 4 | **+50.2** | +64.0 | +64.1 | +53.0 | -29.8 | -51.5 | 1.16 |
-| 5 | +66.6 | +82.8 | +87.1 | +66.0 | +8.2 | -70.0 | 1.54 |
-| 6 | +53.5 | +69.9 | +61.7 | +58.6 | +21.1 | -58.4 | 1.14 |
-| 7 | +53.4 | +62.6 | +66.7 | +60.5 | +6.3 | -51.6 | 1.21 |
-| 8 | +61.9 | +70.1 | +84.2 | +66.7 | -2.0 | -58.7 | 1.76 |
+| 5 | +66.6 | +82.8 | +87.0 | +66.0 | +8.2 | -70.0 | 1.54 |
+| 6 | +53.5 | +69.9 | +61.8 | +58.6 | +21.1 | -58.4 | 1.14 |
+| 7 | +53.4 | +62.6 | +66.7 | +60.5 | +6.3 | -51.6 | 1.20 |
+| 8 | +61.9 | +70.1 | +84.2 | +66.7 | -2.0 | -58.7 | 1.75 |
 | 9 | +71.8 | +63.6 | +62.0 | +59.9 | -10.4 | -51.4 | 1.20 |
 | 10 | +55.7 | +67.7 | +61.7 | +65.1 | +9.3 | -54.9 | 1.08 |
-| 11 | +55.9 | +67.6 | +82.3 | +58.8 | +16.5 | -56.3 | 1.34 |
-| 12 | +56.3 | +63.1 | +81.2 | +58.9 | +8.8 | -49.7 | 1.39 |
-| 13 | +66.3 | +71.0 | +89.8 | +73.4 | -5.4 | -58.3 | 0.84 |
+| 11 | +55.9 | +67.6 | +82.3 | +58.8 | +16.5 | -56.3 | 1.33 |
+| 12 | +56.3 | +63.1 | +81.2 | +58.9 | +8.8 | -49.7 | 1.40 |
+| 13 | +66.3 | +71.0 | +90.0 | +73.4 | -5.4 | -58.3 | 0.83 |
 | 14 | +70.8 | +68.8 | +69.3 | +71.1 | -4.2 | -56.9 | 1.80 |
 | 15 | +57.8 | +69.4 | +80.2 | +61.0 | -8.4 | -57.4 | 1.36 |
-| 16 | +53.7 | +60.3 | +64.1 | +52.6 | -33.4 | -48.8 | 1.56 |
-| 17 | +64.0 | +74.9 | +69.5 | +73.0 | -2.3 | -62.7 | 1.12 |
+| 16 | +53.7 | +60.3 | +64.1 | +52.6 | -33.4 | -48.8 | 1.55 |
+| 17 | +64.0 | +74.9 | +69.5 | +73.0 | -2.3 | -62.7 | 1.11 |
 | 18 | +51.9 | +66.5 | +66.2 | +54.2 | -23.9 | -55.8 | 1.37 |
 | 19 | +62.7 | +71.0 | +62.2 | +81.4 | +1.0 | -59.6 | 1.48 |
-| 20 | +55.7 | +78.1 | +69.3 | +58.4 | -13.1 | -65.5 | 1.50 |
+| 20 | +55.7 | +78.1 | +69.3 | +58.4 | -13.1 | -65.4 | 1.50 |
 
 The worst sample (4) has IIP2 of +50.2 dBm, set mostly by the IF amplifier's term (+53.0 dBm), and meets both +35 dBm and the +45 dBm stretch row. The largest IF output offset is -33.4 mV (sample 16), against the 56 mV row. The draws follow the netlist's devices, so sample numbers do not carry over from earlier designs.
 

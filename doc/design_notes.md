@@ -19,7 +19,7 @@ Run: `signoff sim signoff/mixer_iq.toml iq_budget --corner tt,ss_cold,ff_hot`. T
 | bias, iqbias and startup | 0.53 | 0.37 | 0.76 |
 | Total | 15.49 | 10.95 | 21.84 |
 
-- At tt that is 27.5 mW in HL (`iq_gain`) and 27.4 mW in HG (`iq_power`), under the pair's 30 mW. At ff_hot the pair draws 41.3 mW, and no row is set there.
+- At tt that is 27.9 mW in HL (`iq_gain`) and 27.8 mW in HG (`iq_power`), under the pair's 30 mW. At ff_hot the pair draws 41.3 mW, and no row is set there.
 - `lodiv` takes 6.5 mA against the 5 to 6 mA that the plan gave it, most of it in its drivers and the class-A first stages of its level converters.
 - Each IF amplifier has its own seven-unit IBIF mirror (the second one in `iqbias`, from the same PB), so each pair runs at the single mixer's current. `iq_s11` reads the ratio of each tail current to that of a `mixer` in the same deck as 1.000 at every corner.
 
