@@ -401,6 +401,8 @@ Runs: `signoff sim signoff/mixer.toml hold` and `signoff sim signoff/mixer_iq.to
 
 In `mixer` no gate goes above the peak it reaches in hold. In `mixer_iq` the release takes no gate more than 4 mV above VGQIA's hold level (1.762, 1.673 and 1.850 V at tt, ss_cold and ff_hot); at ss_cold the pair's peak of 1.74 V comes just after assertion, while PH0 turns from its last pulse to its hold level.
 
+On copies of both cells with RUN held low (XNRUN's gate on VDD), the lines never restart, and at tt the gate swing 80 to 100 ns after release read 0.022 V in `hold` and 0.049 V in `iq_hold`, so both swing rows fail on a buffer or divider that does not come back, while the peak rows pass.
+
 `lodiv` restarts later than `lobuf`: its RUN rises through a PMOS of twice the length, so the lines keep their hold levels for 32 to 67 ns, because VGQIA falls back through its 20 kohm shift resistor more slowly than VGQA does through its replica. Copies of both cells that restarted at once read a gate peak over assertion and release of 1.95, 1.89 and 2.02 V (`mixer`) and 2.13, 1.89 and 2.24 V (`mixer_iq`) at tt, ss_cold and ff_hot.
 
 At the six crossings, `mixer` (`signoff sim signoff/design/crossings.toml hold lobuf startup stability --corner ...`, gm and quad extracted where the bench uses them):
