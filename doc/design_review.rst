@@ -173,7 +173,7 @@ The plan was reviewed before design work by reviewers who read only the specific
      - LIN_EN gains almost nothing (-0.08 dB model, 0.11 dB transient at tt on the third landing), because the back end's shares hold the mixer near +9 dBm even with the Gm stage's IM3 removed.
      - The fourth linearisation design, measured first as phasors (R31 to R35): an NMOS differential pair on the drains, its gates from their own drains through a capacitive divider, its tail from the master current and off in HG.
      - The model's breakdown in both modes; the phasor table; a fourth record in ``doc/attempts``.
-     - yes, with a caveat: 7.71 dB in the model at tt (``phasors``) and 4.69 dB on the transistors at -20 dBm a tone (``make two-tone``), both extracted; on the transistors it reads 3.43 dB at -25 dBm, because the aux is not small-signal at these levels (pending ``two_tone_level``), and the model's HL IIP3 stands 3.80 dB above the transistors' at tt (pending ``iip3_error``)
+     - yes, with a caveat: 7.82 dB in the model at tt (``model``) and 4.65 dB on the transistors at -20 dBm a tone (``two_tone``), both extracted; on the transistors it reads 3.40 dB at -25 dBm, because the aux is not small-signal at these levels (pending ``two_tone_level``), and the model's HL IIP3 stands 3.80 dB above the transistors' at tt (pending ``iip3_error``)
    * - R23
      - high
      - ``startup_lo`` sliced the gate with a clipped ramp about its bias, so a gate sitting still read exactly 50 %.
@@ -310,5 +310,5 @@ The plan was reviewed before design work by reviewers who read only the specific
      - high
      - Releasing LO_HOLD with the LO running lifted quad gates to 3.5 V.
      - Lines held at their gate nets' hold levels; delayed restart.
-     - Rows ``hold_release_gate_peak``, ``iq_hold_release_gate_peak``.
+     - Rows ``hold_release_*``, ``iq_hold_release_*``.
      - yes: 1.89 V at worst (``hold``, extracted gm and quad)

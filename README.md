@@ -100,7 +100,7 @@ The datasheet, `doc/datasheet.md`, gives every row of the single mixer at every 
 
 The other rows (start-up with its swing and master-current floor, stability, switch overdrive, main current, IF amplifier headroom, the quad gates in hold and over an assertion and a release of LO_HOLD with the LO running, LO duty over mismatch, and the rows of `gm.toml` and `quad.toml`) are met at every corner and listed in the datasheet.
 
-LIN_EN now biases an NMOS differential pair on the Gm stage's drains, each gate driven from its own drain, whose IM3 is set against the Gm stage's and the back end's. The model gives 7.82 dB of improvement at tt, and the transistor two-tone 4.65 dB at -20 dBm a tone, so both improvement rows are met. The transistor figure depends on the level: the aux is not small-signal at -20 dBm, its null moves with the tone level, and at -25 dBm the improvement reads 3.43 dB. Near the aux's null the model keeps less residual IM3 than the transistors, so at tt the model's HL IIP3 reads 3.80 dB above the two-tone and misses the 1.5 dB agreement row. Both stand in `signoff/pending` (`iip3_error` and `two_tone_level`), with the model's null, which is not within 10 % of the transistors' (`aux_null`), and `main_current` at one crossing (`crossings`); `doc/attempts/iip3_tran_gain_4.md` records the fourth design. The IF amplifier meets its own gain and offset rows. `signoff run` on `mixer.toml` therefore ends SIGNOFF OPEN, and `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing; the IIP2 stretch row is now met and the noise figure's is not. The project's review table is `doc/design_review.rst`.
+LIN_EN now biases an NMOS differential pair on the Gm stage's drains, each gate driven from its own drain, whose IM3 is set against the Gm stage's and the back end's. The model gives 7.82 dB of improvement at tt, and the transistor two-tone 4.65 dB at -20 dBm a tone, so both improvement rows are met. The transistor figure depends on the level: the aux is not small-signal at -20 dBm, its null moves with the tone level, and at -25 dBm the improvement reads 3.40 dB. Near the aux's null the model keeps less residual IM3 than the transistors, so at tt the model's HL IIP3 reads 3.80 dB above the two-tone and misses the 1.5 dB agreement row. Both stand in `signoff/pending` (`iip3_error` and `two_tone_level`), with the model's null, which is not within 10 % of the transistors' (`aux_null`), and `main_current` at one crossing (`crossings`); `doc/attempts/iip3_tran_gain_4.md` records the fourth design. The IF amplifier meets its own gain and offset rows. `signoff run` on `mixer.toml` therefore ends SIGNOFF OPEN, and `gm.toml` and `quad.toml` end SIGNOFF PASS. The stretch rows are printed and gate nothing; the IIP2 stretch row is now met and the noise figure's is not. The project's review table is `doc/design_review.rst`.
 
 ### Quadrature pair
 

@@ -815,7 +815,7 @@ Run: `signoff sim signoff/mixer.toml ifamp_op --corner tt`. The IF amplifier's g
 - **Quad gate bias through pass gates at mid-rail.** The transmission gates that joined VGQA and VGQB to one replica sat near threshold at ss_cold, so the nets took microseconds to recover from the charge that the LO's start pulls off the gates, and the drift read as a component at the IM3 frequencies. Fixed with a replica on each net and an enable switch at its source (see Settling after the LO starts).
 - **IF amplifier input coupling slower than the quad.** With the quad fixed, 3 pF into 50 kohm to an 8 kohm VCM still moved the IM3 products for about 1 us. Fixed with 26 kohm bias resistors; a decoupling capacitor on VCM did nothing and was not kept.
 - **LO_HOLD with the LO running.** The held-on quad gates swung to 2.60 V at ff_hot. Fixed with a NAND taper that stops the buffer's drive in hold.
-- **LO_HOLD released with the LO running.** The NAND taper held LOA low while `bias` lifted VGQA to VDD, so each phase-A coupling capacitor held about VDD, and the restarting buffer added its swing to a gate at VDD: 3.42, 3.29 and 3.54 V at tt, ss_cold and ff_hot (`mixer`), 3.24 to 3.44 V in `mixer_iq`. Fixed by holding each line at its gate net's hold level and delaying the restart (LO_HOLD with the LO running).
+- **LO_HOLD released with the LO running.** The NAND taper held LOA low while `bias` lifted VGQA to VDD, so each phase-A coupling capacitor held about VDD, and the restarting buffer added its swing to a gate at VDD: 3.42, 3.29 and 3.54 V at tt, ss_cold and ff_hot (`mixer`), 3.24, 2.85 and 3.44 V (`mixer_iq`). Fixed by holding each line at its gate net's hold level and delaying the restart (LO_HOLD with the LO running).
 - **First hold taper shifted the duty.** Series devices of twice the inverter's width moved the LO duty to 53.8 % and the crossing of LOA and LOB to 1.26 V. Fixed by sizing the MID device at 9 um.
 - **`s11`'s threshold reference removed with the pass gates.** The bench read the quad gate replica's Vth, which no longer existed, and stopped with "no such device". It now reads phase B's enable switch, which hold leaves off with its source on VQCH.
 - **Duty probe that cannot fail.** See Start-up figures. Fixed by slicing at the mean and holding the swing.
